@@ -21,7 +21,7 @@ iprobe 0 out dc 0 ac {run}
 .control
 set num_threads=1
 op
-let vs = v(xtop.xstartup.s)
+let vs = v(xtop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   * Follower operating point, both devices
   let follower_vgs_v = v(vg) - v(xtop.vbg)

@@ -20,13 +20,13 @@ set num_threads=1
 * res_xhigh_po strings lead Newton far outside the rails. The tight
 * tolerance holds the offset, a difference of two nodes near 0.7 V.
 option reltol=1e-5
-save v(vref) v(xtop.xloop.a) v(xtop.b) v(xtop.xloop.xstartup.s)
+save v(vref) v(xtop.xloop.a) v(xtop.b) v(xtop.xloop.start)
 tran 100n 100u 0 500n
 
 let offset = v(xtop.xloop.a) - v(xtop.b)
 meas tran vref_v avg v(vref) from=90u to=100u
 meas tran offset_v avg offset from=90u to=100u
-meas tran vs_v find v(xtop.xloop.xstartup.s) at=100u
+meas tran vs_v find v(xtop.xloop.start) at=100u
 let vout_mv = vref_v * 1000
 let vos_mv = offset_v * 1000
 print vout_mv vos_mv

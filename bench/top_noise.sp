@@ -14,7 +14,7 @@ xload vref 0 gate_load
 .control
 set num_threads=1
 op
-let vs = v(xtop.xloop.xstartup.s)
+let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   noise v(vref) vsupply dec 20 10 100k 1
   setplot noise2

@@ -14,7 +14,7 @@ xload vref 0 gate_load
 .control
 set num_threads=1
 op
-let vs = v(xtop.xloop.xstartup.s)
+let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   ac dec 10 0.1 1meg
   meas ac gain_dc find vdb(vref) at=0.1

@@ -18,10 +18,10 @@ xload vref 0 gate_load
 
 .control
 set num_threads=1
-save v(vref) v(xtop.xstartup.s)
+save v(vref) v(xtop.start)
 tran 50n 150u 0 200n
 meas tran vout avg v(vref) from=140u to=150u
-meas tran vs_v find v(xtop.xstartup.s) at=150u
+meas tran vs_v find v(xtop.start) at=150u
 
 * Settling, scored as in top_tran
 let final = v(vref)[length(v(vref)) - 1]

@@ -23,12 +23,12 @@ let point = 0
 * solves from fixed node sets land on false states at the cold end, where
 * the res_xhigh_po strings lead Newton far outside the rails.
 option reltol=1e-5
-save v(vref) v(xtop.xloop.xstartup.s)
+save v(vref) v(xtop.xloop.start)
 foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$celsius
   tran 100n 80u 0 500n
   meas tran vref_avg avg v(vref) from=70u to=80u
-  meas tran vs_end find v(xtop.xloop.xstartup.s) at=80u
+  meas tran vs_end find v(xtop.xloop.start) at=80u
   let vref_v[point] = vref_avg
   let vs_v[point] = vs_end
   let point = point + 1

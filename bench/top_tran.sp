@@ -15,13 +15,13 @@ xload vref 0 gate_load
 
 .control
 set num_threads=1
-save v(vref) v(vdd) i(vsupply) v(xtop.xloop.xstartup.s) v(xtop.xloop.vbg) @r.xtop.xloop.xstartup.xfeed1.rend1[i]
+save v(vref) v(vdd) i(vsupply) v(xtop.xloop.start) v(xtop.xloop.vbg) @r.xtop.xloop.xstartup.xfeed1.rend1[i]
 tran 50n 150u 0 200n
 
 * Final values, last 10 us
 meas tran vout avg v(vref) from=140u to=150u
 meas tran supply_a avg i(vsupply) from=140u to=150u
-meas tran vs_v find v(xtop.xloop.xstartup.s) at=150u
+meas tran vs_v find v(xtop.xloop.start) at=150u
 meas tran vbg_v find v(xtop.xloop.vbg) at=150u
 meas tran startup_a avg @r.xtop.xloop.xstartup.xfeed1.rend1[i] from=140u to=150u
 let idd_ua = -supply_a * 1e6

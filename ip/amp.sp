@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * amp.sp  PMOS-input folded cascode amplifier
 * ---------------------------------------------------------------------------
-.subckt amp VDD VSS INP INN OUT PB PC NB NC
+.subckt amp VDD VSS INP INN OUT PB PC NB NC START
 
 * ---------------------------------------------------------------------------
 * Tail, 4 IB
@@ -48,9 +48,20 @@ XMN2 TOPN  DIODE TOPNA VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=15 ad=12 as=12 pd
 XKN  OUT   PC    TOPN  VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
 * ---------------------------------------------------------------------------
-* Compensation, 5 pF to VSS
+* Start-up pull on the mirror gate
 * ---------------------------------------------------------------------------
-XCC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* START is high only while the start-up runs. It holds DIODE low, so the
+* mirror sources at once when the start-up lets go instead of waiting for
+* 1.5 IB to slew several pF of gate down from VDD. Long and narrow, so it
+* sinks about 20 uA when on and only femtoamps with START below 0.1 V.
+XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+
+* ---------------------------------------------------------------------------
+* Compensation, 4.95 pF to VSS
+* ---------------------------------------------------------------------------
+* Three 30 x 27.5 um units, since the kit draws no MIM side above 30 um.
+XCC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XCC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+XCC3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 
 .ends amp

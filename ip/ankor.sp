@@ -22,10 +22,10 @@ xloop VDD VSS VREF VG VG B B ankor_loop
 
 * Bias and start-up
 xbias    VDD VSS PB PC NB NC                 bias
-xstartup VDD VSS PB VG NB VBG                startup
+xstartup VDD VSS PB VG NB VBG START          startup
 
 * Loop
-xamp      VDD VSS A INN OUT PB PC NB NC      amp
+xamp      VDD VSS A INN OUT PB PC NB NC START amp
 xfollower VDD VG VBG VSS                     follower
 xrnet     VBG A B EB VSS                     rnet
 xpnp      A EB VSS                           pnp_array

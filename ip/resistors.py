@@ -10,13 +10,12 @@ from left to right, so the layout and the netlist can be compared by eye.
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-DEVICE = "sky130_fd_pr__res_high_po"
+DEVICE = "sky130_fd_pr__res_high_po_1p41"
 RULE = "* " + "-" * 75
 
 # unit and trim segment (um)
-UNIT_WIDTH = 1
-UNIT_LENGTH = 32
-TRIM_LENGTH = 13
+UNIT_LENGTH = 46
+TRIM_LENGTH = 20
 
 # unit counts
 CORE_UNITS = 19
@@ -27,7 +26,7 @@ BOTTOM_UNITS = 36
 
 
 def line(name, first, second, length):
-    return f"{name:<8} {first:<6} {second:<6} VSS {DEVICE} w={UNIT_WIDTH} l={length}"
+    return f"{name:<8} {first:<6} {second:<6} VSS {DEVICE} l={length}"
 
 
 def chain(pieces, top, bottom, prefix):
@@ -67,7 +66,7 @@ def rnet():
         "* Written by resistors.py, which holds the counts and the row order.",
         ".subckt rnet VBG A B EB VSS",
         "",
-        f"* Unit w={UNIT_WIDTH} l={UNIT_LENGTH} (10.77 kOhm at 27 C)",
+        f"* Unit l={UNIT_LENGTH} (10.87 kOhm at 27 C)",
         f"* R1 and R2 are {CORE_UNITS} units and one l={TRIM_LENGTH} trim segment each, R3 is {PTAT_UNITS} units.",
         "* The trim sets K = R1/R3 = 9.714, the flattest VREF over temperature.",
         "* Row order left to right",
@@ -101,7 +100,7 @@ def divider():
         "* Written by resistors.py, which holds the counts and the row order.",
         ".subckt divider VBG VREF VSS",
         "",
-        f"* Unit w={UNIT_WIDTH} l={UNIT_LENGTH} as in rnet",
+        f"* Unit l={UNIT_LENGTH} as in rnet",
         f"* Ra is {TOP_UNITS} unit and Rb {BOTTOM_UNITS} units, so VREF is "
         f"{BOTTOM_UNITS}/{TOP_UNITS + BOTTOM_UNITS} of VBG (1.1996 V at tt, 27 C).",
         "* Row order left to right",
