@@ -5,8 +5,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := top_tran top_tc top_mc top_psrr top_loop top_noise top_start
 CORNER  ?= tt
+CELLS   := amp pnp_array rnet
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid test pytest signoff clean
+.PHONY: all characterise gmid layout layout-plots test pytest signoff clean
 
 all: characterise
 
@@ -19,8 +22,22 @@ characterise:
 gmid:
 	$(PYTHON) gmid/sweep.py 2
 
+# Drawn core, GDS into build/gds
+# Magic exits 0 even when a script stops half way, so the GDS is checked.
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "no GDS from $<" >&2; exit 1; }
+
+# Layout pictures for the documents
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py $(CELLS)
+
 # Tests and sign-off
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,40 +4,55 @@ top_loop  loop gain by Tian's method at the follower gate
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include working_point.sp
 .param run=0
+
+* Reference with the loop probe between the amplifier output and the
+* follower gate, wrapped so that its nets carry the names of the node sets
+.subckt ankor_probed VDD VSS VREF
+xloop  VDD VSS VREF OUT VG B B ankor_loop
+vprobe OUT VG dc 0 ac {1 - run}
+iprobe 0 OUT dc 0 ac {run}
+.ends ankor_probed
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-xtop  vdd 0 vref out vg b b ankor_loop
+xtop  vdd 0 vref ankor_probed
 xload vref 0 gate_load
-
-* Probe, amplifier output (out) to follower gate (vg)
-vprobe out vg dc 0 ac {1 - run}
-iprobe 0 out dc 0 ac {run}
-
-.nodeset v(xtop.vbg)=1.23 v(vref)=1.2 v(xtop.a)=0.7 v(b)=0.7 v(xtop.eb)=0.646
-+ v(out)=1.5 v(vg)=1.5
 
 .control
 set num_threads=1
 op
-let vs = v(xtop.start)
+let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   * Follower operating point, both devices
-  let follower_vgs_v = v(vg) - v(xtop.vbg)
-  let follower_gm_us = (@m.xtop.xfollower.xm1.msky130_fd_pr__nfet_05v0_nvt[gm] + @m.xtop.xfollower.xm2.msky130_fd_pr__nfet_05v0_nvt[gm]) * 1e6
-  let follower_gmbs_us = (@m.xtop.xfollower.xm1.msky130_fd_pr__nfet_05v0_nvt[gmbs] + @m.xtop.xfollower.xm2.msky130_fd_pr__nfet_05v0_nvt[gmbs]) * 1e6
+  let follower_vgs_v = v(xtop.vg) - v(xtop.xloop.vbg)
+  let follower_gm_us = (@m.xtop.xloop.xfollower.xm1.msky130_fd_pr__nfet_05v0_nvt[gm] + @m.xtop.xloop.xfollower.xm2.msky130_fd_pr__nfet_05v0_nvt[gm]) * 1e6
+  let follower_gmbs_us = (@m.xtop.xloop.xfollower.xm1.msky130_fd_pr__nfet_05v0_nvt[gmbs] + @m.xtop.xloop.xfollower.xm2.msky130_fd_pr__nfet_05v0_nvt[gmbs]) * 1e6
   print follower_vgs_v follower_gm_us follower_gmbs_us
+
+  * Fold node margin above the sinks' saturation edge
+  * The sinks are drawn, so their edge is read as the node below each upper
+  * sink plus the vdsat of the bias cell's NB diode, which runs at the
+  * sinks' current density on the same gate and stays schematic.
+  let sink_vdsat = @m.xtop.xloop.xbias.xnbtop.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let margin_p = v(xtop.xloop.xamp.foldp) - v(xtop.xloop.xamp.sinkp) - sink_vdsat
+  let margin_n = v(xtop.xloop.xamp.foldn) - v(xtop.xloop.xamp.sinkn) - sink_vdsat
+  let fold_margin_mv = 1000 * margin_p
+  if margin_n < margin_p
+    let fold_margin_mv = 1000 * margin_n
+  end
+  print fold_margin_mv
 
   * Voltage injection, then current injection
   ac dec 20 1 100meg
-  let vout_v = v(out)
-  let iprobe_v = i(vprobe)
+  let vout_v = v(xtop.out)
+  let iprobe_v = i(v.xtop.vprobe)
   alterparam run=1
   reset
   ac dec 20 1 100meg
-  let vout_i = v(out)
-  let iprobe_i = i(vprobe)
+  let vout_i = v(xtop.out)
+  let iprobe_i = i(v.xtop.vprobe)
   let loop = -1 / (1 - 1 / (2 * (ac1.iprobe_v * vout_i - ac1.vout_v * iprobe_i) + ac1.vout_v + iprobe_i))
   let loop_db = db(loop)
   let loop_deg = cph(loop) * 180 / pi

@@ -21,7 +21,7 @@ set num_threads=1
 * tolerance holds the offset, a difference of two nodes near 0.7 V.
 option reltol=1e-5
 save v(vref) v(xtop.xloop.a) v(xtop.b) v(xtop.xloop.start)
-tran 100n 100u 0 500n
+tran 100n 100u 0 500n uic
 
 let offset = v(xtop.xloop.a) - v(xtop.b)
 meas tran vref_v avg v(vref) from=90u to=100u

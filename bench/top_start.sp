@@ -19,7 +19,7 @@ xload vref 0 gate_load
 .control
 set num_threads=1
 save v(vref) v(xtop.start)
-tran 50n 150u 0 200n
+tran 50n 150u 0 200n uic
 meas tran vout avg v(vref) from=140u to=150u
 meas tran vs_v find v(xtop.start) at=150u
 

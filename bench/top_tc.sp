@@ -21,12 +21,14 @@ let point = 0
 
 * One power-up a temperature, read 70 to 80 us after the ramp starts. DC
 * solves from fixed node sets land on false states at the cold end, where
-* the res_xhigh_po strings lead Newton far outside the rails.
+* the res_xhigh_po strings lead Newton far outside the rails. Each run
+* starts from zero (uic), as a power-up does, because even the operating
+* point at zero supply can land on such a state.
 option reltol=1e-5
 save v(vref) v(xtop.xloop.start)
 foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$celsius
-  tran 100n 80u 0 500n
+  tran 100n 80u 0 500n uic
   meas tran vref_avg avg v(vref) from=70u to=80u
   meas tran vs_end find v(xtop.xloop.start) at=80u
   let vref_v[point] = vref_avg

@@ -15,15 +15,15 @@ xload vref 0 gate_load
 
 .control
 set num_threads=1
-save v(vref) v(vdd) i(vsupply) v(xtop.xloop.start) v(xtop.xloop.vbg) @r.xtop.xloop.xstartup.xfeed1.rend1[i]
-tran 50n 150u 0 200n
+save v(vref) v(vdd) i(vsupply) v(xtop.xloop.start) v(xtop.xloop.vbg) @r.xtop.xloop.xstartup.xfeed1.x0.rend1[i]
+tran 50n 150u 0 200n uic
 
 * Final values, last 10 us
 meas tran vout avg v(vref) from=140u to=150u
 meas tran supply_a avg i(vsupply) from=140u to=150u
 meas tran vs_v find v(xtop.xloop.start) at=150u
 meas tran vbg_v find v(xtop.xloop.vbg) at=150u
-meas tran startup_a avg @r.xtop.xloop.xstartup.xfeed1.rend1[i] from=140u to=150u
+meas tran startup_a avg @r.xtop.xloop.xstartup.xfeed1.x0.rend1[i] from=140u to=150u
 let idd_ua = -supply_a * 1e6
 let startup_ua = abs(startup_a) * 1e6
 
@@ -38,6 +38,9 @@ if (final > 1.144) & (final < 1.256)
   let t_settle_us = settled * 1e6
 end
 
-print idd_ua startup_ua t_settle_us
+* Start-up overshoot of VREF over its final value
+let overshoot_pct = 100 * (vecmax(v(vref)) - final) / final
+
+print idd_ua startup_ua t_settle_us overshoot_pct
 .endc
 .end

@@ -20,7 +20,7 @@ VDD = 3.3
 
 # Seeds that lead the first solve to the working state
 SEEDS = {"xtop.xloop.vbg": 1.233, "vref": 1.2, "xtop.xloop.a": 0.704, "xtop.b": 0.704, "xtop.xloop.eb": 0.649,
-         "xtop.vg": 1.576, "xtop.xloop.pb": 1.954, "xtop.xloop.nb": 1.106, "xtop.xloop.xstartup.s": 0.016,
+         "xtop.vg": 1.576, "xtop.xloop.pb": 1.954, "xtop.xloop.nb": 1.106, "xtop.xloop.start": 0.016,
          "xtop.xloop.xstartup.sense": 0.986}
 
 DECK = """working point

@@ -50,18 +50,19 @@ XKN  OUT   PC    TOPN  VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21
 * ---------------------------------------------------------------------------
 * Start-up pull on the mirror gate
 * ---------------------------------------------------------------------------
-* START is high only while the start-up runs. It holds DIODE low, so the
-* mirror sources at once when the start-up lets go instead of waiting for
-* 1.5 IB to slew several pF of gate down from VDD. Long and narrow, so it
-* sinks about 20 uA when on and only femtoamps with START below 0.1 V.
-XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* START is high only while the start-up runs. It holds DIODE near its
+* working level, so the mirror sources as soon as the start-up lets go
+* instead of waiting for 1.5 IB to slew several pF of gate down from VDD.
+* Weak on purpose: a strong pull leaves DIODE far low at hand-over, and the
+* mirror then drives VBG 20 % over its final value.
+XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------------------
-* Compensation, 4.95 pF to VSS
+* Compensation, 3.3 pF to VSS
 * ---------------------------------------------------------------------------
-* Three 30 x 27.5 um units, since the kit draws no MIM side above 30 um.
+* Two 30 x 27.5 um units, since the kit draws no MIM side above 30 um. Loop
+* unity gain near 90 kHz at tt with 82 degrees of margin.
 XCC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 XCC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
-XCC3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 
 .ends amp
