@@ -8,7 +8,8 @@ amp_gain  amplifier DC gain in the reference loop
 
 * Reference with the amplifier's inverting input fed from B through a choke,
 * wrapped so that its nets carry the names of the node sets. The choke is a
-* bench element only: it closes the loop at DC and opens it for the sweep.
+* bench element only. It closes the loop at DC and leaves INN to the signal
+* at 1 Hz, below the amplifier's dominant pole.
 .subckt ankor_gain VDD VSS VREF INN
 xloop  VDD VSS VREF VG VG INN B ankor_loop
 lchoke B INN 1e9

@@ -64,9 +64,10 @@ def operating_point():
     nodes = {}
     for name, value in re.findall(r"(?m)^(vref|xtop\.[\w.]+) = (\S+)$", done.stdout):
         inner = name.split(".")[1:-1]
-        # only nets of the project's own cells, never inside a kit device
-        if len(inner) <= 2 and all(part in ("xloop", "xbias", "xstartup", "xamp", "xfollower", "xrnet", "xpnp",
-                                            "xdivider") for part in inner):
+        # only nets of the project's own cells, never inside a kit device; the
+        # resistor strings solve alone and lose their inner names when drawn
+        if len(inner) <= 2 and all(part in ("xloop", "xbias", "xstartup", "xamp", "xfollower", "xpnp")
+                                   for part in inner):
             nodes[name] = float(value)
     if abs(nodes.get("vref", 0) - 1.2) > 0.05:
         raise SystemExit(f"working_point.py: VREF is {nodes.get('vref')} V, not the working point")

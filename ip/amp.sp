@@ -16,7 +16,7 @@ XT4 TAIL PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 * Input pair, 2 IB each
 * ---------------------------------------------------------------------------
 * Each side is 1400 um2 to hold the pair share of the offset near 0.46 mV sigma.
-* Each device sits in its own n-well tied to TAIL.
+* Both devices sit in one n-well tied to TAIL.
 XPP FOLDP INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=112 l=12.5 ad=56 as=56 pd=225 ps=225  $ gm/ID 14, Vov 0.10 V
 XPN FOLDN INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=112 l=12.5 ad=56 as=56 pd=225 ps=225  $ gm/ID 14, Vov 0.10 V
 

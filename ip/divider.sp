@@ -5,7 +5,7 @@
 .subckt divider VBG VREF VSS
 
 * Unit l=46 as in rnet
-* Ra is 1 unit and Rb 36 units, so VREF is 36/37 of VBG (1.1996 V at tt, 27 C).
+* Ra is 1 unit and Rb 36 units, so VREF is 36/37 of VBG (1.2000 V at tt, 27 C).
 * Row order left to right
 xdummy_1 VSS    VSS    VSS sky130_fd_pr__res_high_po_1p41 l=46
 xra_1    VBG    VREF   VSS sky130_fd_pr__res_high_po_1p41 l=46

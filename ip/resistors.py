@@ -68,7 +68,7 @@ def rnet():
         "",
         f"* Unit l={UNIT_LENGTH} (10.87 kOhm at 27 C)",
         f"* R1 and R2 are {CORE_UNITS} units and one l={TRIM_LENGTH} trim segment each, R3 is {PTAT_UNITS} units.",
-        "* The trim sets K = R1/R3 = 9.714, the flattest VREF over temperature.",
+        "* The trim sets K = R1/R3 = 9.725 at 27 C, the flattest VREF over temperature.",
         "* Row order left to right",
     ]
     for role, name in named:
@@ -102,7 +102,7 @@ def divider():
         "",
         f"* Unit l={UNIT_LENGTH} as in rnet",
         f"* Ra is {TOP_UNITS} unit and Rb {BOTTOM_UNITS} units, so VREF is "
-        f"{BOTTOM_UNITS}/{TOP_UNITS + BOTTOM_UNITS} of VBG (1.1996 V at tt, 27 C).",
+        f"{BOTTOM_UNITS}/{TOP_UNITS + BOTTOM_UNITS} of VBG (1.2000 V at tt, 27 C).",
         "* Row order left to right",
     ]
     for role, name in named:

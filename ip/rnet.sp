@@ -6,7 +6,7 @@
 
 * Unit l=46 (10.87 kOhm at 27 C)
 * R1 and R2 are 19 units and one l=20 trim segment each, R3 is 2 units.
-* The trim sets K = R1/R3 = 9.714, the flattest VREF over temperature.
+* The trim sets K = R1/R3 = 9.725 at 27 C, the flattest VREF over temperature.
 * Row order left to right
 xdummy_1 VSS    VSS    VSS sky130_fd_pr__res_high_po_1p41 l=46
 xdummy_2 VSS    VSS    VSS sky130_fd_pr__res_high_po_1p41 l=46
