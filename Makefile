@@ -9,7 +9,7 @@ CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout layout-plots test pytest signoff clean
+.PHONY: all characterise gmid layout layout-plots crossings mismatch test pytest signoff clean
 
 all: characterise
 
@@ -21,6 +21,13 @@ characterise:
 # gm/ID tables of the 5 V devices
 gmid:
 	$(PYTHON) gmid/sweep.py 2
+
+# Records outside CI: crossings of the ranges, long mismatch run at tt
+crossings: layout
+	$(PYTHON) bench/crossings.py 4
+
+mismatch: layout
+	$(PYTHON) bench/mismatch.py 300
 
 # Drawn core, GDS into build/gds
 # Magic exits 0 even when a script stops half way, so the GDS is checked.

@@ -52,6 +52,34 @@ class Spread:
     def high(self):
         return self.mean + 3 * self.sigma
 
+    def sigma_interval(self, confidence=0.95):
+        """Two-sided interval of the true sigma, from the chi-square law."""
+        if not 0 < confidence < 1:
+            raise MeasureError("the confidence must lie between 0 and 1")
+        freedom = self.count - 1
+        tail = (1 - confidence) / 2
+        upper = _chi2_quantile(1 - tail, freedom)
+        lower = _chi2_quantile(tail, freedom)
+        return self.sigma * math.sqrt(freedom / upper), self.sigma * math.sqrt(freedom / lower)
+
+
+def _normal_quantile(probability):
+    """Inverse of the standard normal law, by bisection on erf."""
+    low, high = -10.0, 10.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if 0.5 * (1 + math.erf(middle / math.sqrt(2))) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _chi2_quantile(probability, freedom):
+    """Wilson-Hilferty approximation, within 0.1 % from 10 degrees of freedom up."""
+    z = _normal_quantile(probability)
+    return freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
+
 
 def spread(values):
     """Mean and sample sigma (n - 1) of a mismatch run."""

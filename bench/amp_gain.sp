@@ -4,28 +4,26 @@ amp_gain  amplifier DC gain in the reference loop
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
-.include working_point.sp
 
-* Reference with the amplifier's inverting input fed from B through a choke,
-* wrapped so that its nets carry the names of the node sets. The choke is a
-* bench element only. It closes the loop at DC and leaves INN to the signal
-* at 1 Hz, below the amplifier's dominant pole.
-.subckt ankor_gain VDD VSS VREF INN
-xloop  VDD VSS VREF VG VG INN B ankor_loop
-lchoke B INN 1e9
+* Reference with a signal source in series with the amplifier's inverting
+* input, wrapped so that the bench reaches its inner nets. The loop stays
+* closed, and the gain is read across the amplifier's own input and output.
+.subckt ankor_gain VDD VSS VREF
+xloop   VDD VSS VREF VG VG INN B ankor_loop
+vsignal INN B dc 0 ac 1
 .ends ankor_gain
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-xtop  vdd 0 vref inn ankor_gain
+xtop  vdd 0 vref ankor_gain
 xload vref 0 gate_load
 
-* Signal into INN
-vsignal signal 0 dc 0 ac 1
-csignal signal inn 1
-
+* The operating point comes from a 150 us power-up transient from zero
+* (optran), since Newton from node sets lands on the zero-current state
+* at some crossings.
 .control
 set num_threads=1
+optran 0 0 0 100n 150u 0
 op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
@@ -35,7 +33,7 @@ if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
 
   * Gain from the differential input to OUT at 1 Hz
   ac lin 1 1 1
-  let gain_db = db(v(xtop.vg) / (v(xtop.xloop.a) - v(inn)))
+  let gain_db = db(v(xtop.vg) / (v(xtop.xloop.a) - v(xtop.inn)))
   print gain_db
 else
   echo "amp_gain: no working operating point, so no figures"

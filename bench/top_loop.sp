@@ -4,11 +4,10 @@ top_loop  loop gain by Tian's method at the follower gate
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
-.include working_point.sp
 .param run=0
 
 * Reference with the loop probe between the amplifier output and the
-* follower gate, wrapped so that its nets carry the names of the node sets
+* follower gate, wrapped so that the bench reaches its inner nets
 .subckt ankor_probed VDD VSS VREF
 xloop  VDD VSS VREF OUT VG B B ankor_loop
 vprobe OUT VG dc 0 ac {1 - run}
@@ -20,8 +19,12 @@ rsupply supply vdd 1
 xtop  vdd 0 vref ankor_probed
 xload vref 0 gate_load
 
+* The operating point comes from a 150 us power-up transient from zero
+* (optran), since Newton from node sets lands on the zero-current state
+* at some crossings.
 .control
 set num_threads=1
+optran 0 0 0 100n 150u 0
 op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
@@ -50,6 +53,7 @@ if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   let iprobe_v = i(v.xtop.vprobe)
   alterparam run=1
   reset
+  optran 0 0 0 100n 150u 0
   ac dec 20 1 100meg
   let vout_i = v(xtop.out)
   let iprobe_i = i(v.xtop.vprobe)

@@ -4,15 +4,18 @@ top_psrr  supply rejection, DC to 1 MHz
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
-.include working_point.sp
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 xtop  vdd 0 vref ankor
 xload vref 0 gate_load
 
+* The operating point comes from a 150 us power-up transient from zero
+* (optran), since Newton from node sets lands on the zero-current state
+* at some crossings.
 .control
 set num_threads=1
+optran 0 0 0 100n 150u 0
 op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)

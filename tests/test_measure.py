@@ -88,3 +88,22 @@ def test_worst_shift_both_orders(values):
 def test_worst_shift_keeps_sign(values):
     value, shift = measure.worst_shift(values, 1.2)
     assert value == 1.17 and shift == pytest.approx(-0.03)
+
+
+def test_sigma_interval_known_answer():
+    # chi-square table, 29 degrees of freedom: 16.047 and 45.722
+    low, high = measure.Spread(30, 0.0, 1.0).sigma_interval()
+    assert low == pytest.approx(math.sqrt(29 / 45.722), rel=2e-3)
+    assert high == pytest.approx(math.sqrt(29 / 16.047), rel=2e-3)
+
+
+def test_sigma_interval_scales_and_narrows():
+    low, high = measure.Spread(300, 5.0, 2.0).sigma_interval()
+    assert low == pytest.approx(2.0 * 0.9259, rel=2e-3)
+    assert high == pytest.approx(2.0 * 1.0871, rel=2e-3)
+
+
+@pytest.mark.parametrize("confidence", [0, 1, 1.5, -0.1])
+def test_sigma_interval_bad_confidence_fails(confidence):
+    with pytest.raises(measure.MeasureError):
+        measure.Spread(30, 0.0, 1.0).sigma_interval(confidence)
