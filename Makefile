@@ -9,7 +9,7 @@ CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout layout-plots crossings mismatch test pytest signoff clean
+.PHONY: all characterise gmid layout plots crossings mismatch test pytest signoff clean
 
 all: characterise
 
@@ -39,9 +39,10 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
 	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "no GDS from $<" >&2; exit 1; }
 
-# Layout pictures for the documents
-layout-plots: layout
+# Pictures for the documents: the drawn cells and the slowest start-up
+plots: layout
 	$(PYTHON_EXE) layout/plot.py $(CELLS)
+	$(PYTHON) bench/startup_plot.py ss_cold
 
 # Tests and sign-off
 test: pytest layout signoff

@@ -34,16 +34,18 @@ xdivider  VBG VREF VSS                       divider
 * Wire load estimates
 * Plain capacitors, since these stand for routing and no kit device models
 * a wire. Values assume about 100 um of metal 1 and 2 per net at 0.1 fF/um
-* plus vias; A and B carry the pnp array's longer run.
+* plus vias, for the routing between cells only. The drawn cells (amp,
+* pnp_array, rnet) bring their own wiring from extraction.
 cwire_out  OUT  VSS  10f
 cwire_vg   VG   VSS  10f
 cwire_vbg  VBG  VSS  30f
-cwire_a    A    VSS  20f
-cwire_b    B    VSS  20f
-cwire_eb   EB   VSS  20f
+cwire_a    A    VSS  10f
+cwire_b    B    VSS  10f
+cwire_eb   EB   VSS  10f
 cwire_vref VREF VSS  20f
 cwire_pb   PB   VSS  15f
 cwire_pc   PC   VSS  15f
 cwire_nb   NB   VSS  15f
 cwire_nc   NC   VSS  15f
+cwire_start START VSS 10f
 .ends ankor_loop
