@@ -20,9 +20,12 @@ xload vref 0 gate_load
 
 * The operating point comes from a 150 us power-up transient from zero
 * (optran), since Newton from node sets lands on the zero-current state
-* at some crossings.
+* at some crossings. It integrates by Gear, because trapezoidal ringing
+* leaves capacitive currents in the devices' stored operating point, and
+* the PNPs' 1/f noise then changed by half between runs.
 .control
 set num_threads=1
+option method=gear
 optran 0 0 0 100n 150u 0
 op
 let vs = v(xtop.xloop.start)

@@ -10,6 +10,8 @@ through it at the worst corner. The table below keeps each finding with its
 failing case, its severity, the fix taken (or the reason for none) and the
 test or run that covers it. Findings R-1 onwards came from a second reading
 of the plan and the specification, in which nothing was simulated.
+Findings C-1 to C-7 came from a review of the first cut, whose figures were
+rerun, and L-1 to L-5 from a review of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -39,15 +41,16 @@ of the plan and the specification, in which nothing was simulated.
        too weak at 125 C because res_xhigh_po loses its coefficient.
      - medium
      - Cc sized at the fastest crossing, with the bias resistor scaled.
-     - top_loop at those crossings, run outside CI (not run yet).
+     - top_loop at every crossing of ``make crossings``, the bias
+       resistor scaled at four of them (doc/crossings.rst).
    * - DR-4
      - Sinks and top devices need more length than the 20.2 um bin allows,
        and the pair's gm/ID is lower than assumed.
      - medium
      - Series stacks of two devices, sinks about 1000 um2, the pair sized
        from the gm/ID tables.
-     - Row ``offset`` (top_mc, 30 samples); 300 samples outside CI (not run
-       yet).
+     - Row ``offset`` (top_mc, 30 samples); 300 samples outside CI by
+       ``make mismatch`` (doc/mismatch.rst).
    * - DR-5
      - With the start-up removed, VREF settles near 0.3 V and a settle
        time measured against that final value passes.
@@ -62,7 +65,8 @@ of the plan and the specification, in which nothing was simulated.
      - Each pull-down sinks at least three times the feed current at
        ff_hot; AC, TC and noise benches print nothing when V(S) exceeds
        0.1 V.
-     - top_tran prints V(S) and the start-up feed current at every corner.
+     - top_tran prints V(S) and the start-up feed current at every corner;
+       crossing ff_high_rc_hot (ff, 125 C, 3.6 V, high resistors).
    * - DR-7
      - The resistor corner also moves the PNP saturation current, so a
        model that scales the current alone misses by about 6 mV.
@@ -80,8 +84,8 @@ of the plan and the specification, in which nothing was simulated.
        coefficient and VAR.
      - medium
      - K is set to 0.25 % by one shorter series segment.
-     - Row ``tc``; top_tc with K moved one step each way outside CI (not
-       run yet).
+     - Row ``tc``; top_tc at tt with the trim segment moved each way
+       (section 2).
    * - DR-10
      - ngspice reports the supply current as negative.
      - low
@@ -107,12 +111,96 @@ of the plan and the specification, in which nothing was simulated.
        exceeds VBE at full current by a stated margin at every crossing.
      - Row ``startup_offset`` (top_start at each corner, -40 and 125 C,
        with a 3-sigma input offset of each sign).
+   * - C-1
+     - The start-up hands over while the amplifier's mirror gate still
+       sits at VDD, so VBG waits about 6 us at 0.72 V (ff, 125 C, 2.7 V).
+     - high
+     - A START port on the amplifier pulls the mirror gate down while the
+       start-up runs; the NB leg runs at 2 IB; two MIM units instead of
+       three; the core release tap at 0.9 VBG.
+     - Row ``startup_offset`` at every corner (slowest 24.1 us) and the
+       waveform of the slowest case (doc/startup_slowest.png).
+   * - C-2
+     - The NC leg leaves the sinks about 50 mV above their saturation edge
+       at ff_hot, and less once the bias resistor's coefficient is
+       restored.
+     - high
+     - A wide-swing cascode bias: a replica of the fold cascode over a
+       foot gated from NC in triode.
+     - ``fold_margin_mv`` printed by top_loop at every corner, and at every
+       crossing (at least 134 mV).
+   * - C-3
+     - No poly resistor of the IP could be drawn at the width it was
+       written.
+     - high
+     - Every resistor is the kit's fixed-width device (res_high_po_1p41,
+       res_xhigh_po_0p35); K and VREF closed again.
+     - LVS of rnet (signoff/rnet.toml); rows ``tc``, ``window`` and
+       ``spread``.
+   * - C-4
+     - Thirty samples do not show the offset row with confidence.
+     - medium
+     - None in the circuit: 300 samples give 0.618 mV with a 95 % interval
+       of 0.572 to 0.671 mV.
+     - ``make mismatch`` (doc/mismatch.rst).
+   * - C-5
+     - Block benches lived outside the sign-off and went stale.
+     - medium
+     - bench/blocks/ removed; each drawn cell has one corner-free bench run
+       by its own configuration.
+     - signoff/amp.toml, signoff/pnp_array.toml and signoff/rnet.toml in
+       CI.
+   * - C-6
+     - VREF overshoots about 12 % at the cold end during start-up.
+     - low
+     - A weaker wake device; the overshoot is printed by top_tran. It is
+       9.3 % at ss_cold and 9 % to 17 % at the cold crossings, above the
+       5 % aim, and stays open (design failures, section 1.5).
+     - ``overshoot_pct`` of top_tran at every corner and crossing.
+   * - C-7
+     - The noise stretch row misses at ff_hot.
+     - low
+     - None, because the row is a stretch row. The wider loop of C-1 adds
+       amplifier noise, so the miss grew.
+     - Row ``noise`` at every corner, by contributor.
+   * - L-1
+     - The fixed-width resistors wrap the generic device as ``x0``, which
+       moves top_tran's start-up current probe.
+     - high
+     - The probe moved in the same change.
+     - Row ``startup`` and top_tran at every corner in CI.
+   * - L-2
+     - Device probes inside a drawn cell void the runs.
+     - high
+     - Benches read only node voltages inside drawn cells; the fold
+       margin uses the vdsat of the bias cell's NB diode, which stays
+       schematic; amp_gain is biased by the real bias and start-up.
+     - top_loop and row ``gain`` of signoff/amp.toml at every corner.
+   * - L-3
+     - A 35 by 35 um MIM unit cannot be drawn.
+     - medium
+     - Units of 30 by 27.5 um in schematic and layout; two of them after
+       C-1.
+     - LVS of amp; row ``pm`` at every corner.
+   * - L-4
+     - A saturated NC replica fed from another mirror has no defined
+       operating point.
+     - high
+     - The foot of the NC leg is gated from NC and runs in triode.
+     - ``fold_margin_mv`` at every corner and crossing.
+   * - L-5
+     - A pull on the mirror gate needs a port on the amplifier.
+     - medium
+     - The START port was added before the amplifier was drawn. The pull
+       is W=1 L=20, off with START below 0.1 V.
+     - Row ``startup_offset``; the mean of ``vos_mv`` (0.079 mV over 300
+       samples at tt, doc/mismatch.rst).
 
 2. Runs recorded for the findings
 =================================
 
-The runs below were made on the schematic with ``signoff sim`` on
-2026-12-25. The table gives each run and what it showed.
+The runs below were made with ``signoff sim`` on 2026-12-25, on the
+schematic unless said otherwise. The table gives each run and what it showed.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +226,16 @@ The runs below were made on the schematic with ``signoff sim`` on
        3.6 V, with -2.4 and +2.4 mV at the amplifier's inverting input.
      - All 24 runs settle, the slowest in 34.7 us (ss, 125 C, 2.7 V,
        +2.4 mV), against 50 us.
+   * - DR-9
+     - top_tc at tt on the schematic with R1's and R2's trim segment at
+       14, 17, 20, 23 and 26 um (res_high_po_1p41, unit l=46), while the
+       resistors were moved to fixed widths.
+     - 25.6, 22.9, 21.3, 23.7 and 26.1 ppm/C; 20 um was kept.
+   * - C-1, L-5
+     - top_start at every corner in CI, and ``make plots`` for the slowest
+       case.
+     - Slowest 24.1 us (ss, 125 C, 2.7 V, +2.4 mV), against 34.7 us
+       before.
 
 3. Departures from the plan
 ===========================
@@ -154,12 +252,13 @@ The table lists each departure and its reason.
      - Built, and why
    * - K = R1 / R3
      - 9.8 to 10
-     - 9.714 (19 units and one 13 um segment over 2 units), the flattest
-       VREF at tt with the kit's PNP and resistor coefficients.
+     - 9.725 at 27 C (19 units and one 20 um segment over 2 units of
+       res_high_po_1p41 at l=46), the flattest VREF at tt with the kit's
+       PNP and resistor coefficients.
    * - Divider
      - 1 over 32 units, 3.7 uA
      - 1 over 36 units, 3.1 uA, because VBG at tt is 1.233 V; VREF is
-       1.1997 V at tt.
+       1.2000 V at tt.
    * - Follower VGS
      - 0.05 to 0.3 V above VBG
      - 0.34 V at tt (0.42 V at ss_cold), with W/L 100 at L = 2 um. A
@@ -167,14 +266,20 @@ The table lists each departure and its reason.
        The follower's inversion coefficient stays near 0.25.
    * - Start-up release
      - NB and VBG pull-downs in parallel
-     - In series, with the VBG device on 0.8 VBG from a res_xhigh_po
-       divider, so that the start-up lets go only well above one VBE
-       (finding R-1).
+     - In series, with the VBG device on 0.9 VBG from a res_xhigh_po
+       divider (finding R-1, then C-1).
    * - Cascode gate legs
      - Not specified
-     - PC and NC drop a res_xhigh_po ratio times the reference Vgs below
-       and above the rails, with one-third-width replicas of the cascodes.
-   * - top_tc and top_mc
+     - PC drops a res_xhigh_po ratio times the reference Vgs below VDD
+       over a replica of the top cascode. NC is a wide-swing bias, a
+       replica of the fold cascode over a triode foot gated from NC.
+   * - Operating points
      - DC analyses with node sets
-     - A power-up transient at each point, because DC solves at the cold
-       end can converge on the res_xhigh_po strings' false states.
+     - top_tc and top_mc power up by transient at each point from zero.
+       The AC and noise benches take their operating point from a
+       power-up transient (``optran``), because node sets landed on the
+       zero-current state at some crossings.
+   * - Compensation
+     - Sized for 150 kHz at the fastest crossing
+     - 3.3 pF, two MIM units: 86 kHz at tt and 140 kHz at the fastest
+       crossing (ss, -40 C, low R and C), margin at least 79.7 degrees.

@@ -15,10 +15,10 @@ With the core's pull-down gated directly by VBG, the start-up bench at ff,
 -40 C, with a 2.4 mV amplifier offset opposing A - B, left VBG stuck at
 0.667 V. The pull-down took the feed current near one NMOS threshold, below
 VBE at full core current, so the amplifier took over while the PNPs carried
-only nanoamperes. The pull-down now sees 0.8 VBG through a res_xhigh_po
-divider, in series with the NB-gated pull-down, so it lets go at least
-74 mV above VBE at full current at every process, temperature and supply
-crossing. The row ``startup_offset`` keeps the case.
+only nanoamperes. The pull-down was put in series with the NB-gated
+pull-down and fed from a res_xhigh_po divider, so it lets go only once the
+core conducts. The tap was later moved from 0.8 to 0.9 VBG (see 1.4). The
+row ``startup_offset`` keeps the case, and passes at every corner.
 
 1.2 Threshold falls faster than VBE when hot
 --------------------------------------------
@@ -26,6 +26,44 @@ crossing. The row ``startup_offset`` keeps the case.
 The divided threshold falls by about 2.2 mV/K against 1.8 mV/K for VBE, so
 the margin was thinnest at 2.7 V and -40 C (46 mV). The VG lift device was
 widened from W=4 L=2 to W=20 L=1, which raised that margin to 83 mV.
+
+1.3 Amplifier mirror at VDD after the hand-over
+-----------------------------------------------
+
+With the first start-up, top_tran at ff, 125 C and 2.7 V left VBG waiting
+at 0.72 V for about 6 us after START fell. The amplifier's mirror gate
+(DIODE, several pF of 24/15 gates) still sat at VDD, so the mirror was off
+and the sinks held VG down until the node slewed down at 1.5 IB. The
+amplifier gained a START input that pulls DIODE down while the start-up
+runs. A first pull of W=1 L=4 held DIODE far below its working level, and
+the mirror then drove VREF 19 % over its final value at tt (top_tran). The
+pull is now W=1 L=20, which leaves no overshoot at tt and ff_hot.
+
+1.4 Slow settling after a low hand-over when hot
+------------------------------------------------
+
+At 125 C the release pull-down's threshold is low, so the start-up lets go
+with VBG near 0.75 V. The loop then settles with its own time constant, and
+the fold nodes, pushed up to TAIL while NB was still rising on the sinks'
+6 pF of gate, took another 4 us to come down. The slowest start-up with
+offset was 31.9 us (ss, 125 C, 2.7 V). Three changes brought it to 24.1 us
+(run of ``make plots``, doc/startup_slowest.png): the compensation went from
+three MIM units to two (unity gain about 86 kHz at tt, margin 82 degrees),
+the NB diode leg runs at 2 IB so NB settles twice as fast, and the core
+release tap moved to 0.9 VBG. A short plateau of about 2 us remains after
+the hand-over in that case.
+
+1.5 Overshoot at the cold end
+-----------------------------
+
+At ss_cold VREF rose 13 % to 23 % over its final value after the hand-over.
+The wake device pulled PB so far that NB and the fold sinks were overdriven.
+The sinks then pulled DIODE low through the fold cascode, PC collapsed to
+0.1 V, and the mirror kept driving VG up after START had fallen. Halving the
+wake device (W=0.5 L=20) brought ss_cold to 9.3 %. A weaker DIODE pull, a
+pull limited by NB, and a smaller VG lift did not help. The cold crossings
+still show 9 % to 17 % (doc/crossings.rst), above the 5 % aim, and this
+stays open.
 
 2. Bias
 =======
@@ -38,7 +76,12 @@ device, so the amplifier's fold node fell to 0.32 V at ff_hot and the sinks
 lost 2 % of their current. The leg's drop was raised to give 0.495 V at tt
 and 0.35 V at ff_hot. The sinks then have about 50 mV above their saturation
 edge at ff_hot, and the loop's DC gain there is 61 dB against 80 dB at tt
-(top_loop). A device-based NC leg would track temperature better.
+(top_loop). Restoring the bias resistor's lost coefficient would have taken
+even that margin away at 125 C. The NC leg is now a wide-swing cascode bias:
+a replica of the fold cascode at its own current density over a foot gated
+from NC, which runs in triode. Both follow the sinks' saturation edge, and
+top_loop prints a margin of 186 mV at tt, 193 mV at ss_cold and 169 mV at
+ff_hot, and at least 134 mV at every crossing (doc/crossings.rst).
 
 3. Simulation
 =============
@@ -73,3 +116,27 @@ top_tran at tt gave VREF of 62 mV. Measured against that final value the
 settling time would pass. The bench now prints the run's length (150 us)
 whenever the final VREF lies outside 1.144 to 1.256 V, and did so in that
 run.
+
+3.4 A false state at zero supply
+--------------------------------
+
+After the resistors moved to the kit's fixed-width devices, top_tc at tt
+with a longer trim segment gave VREF of 107 V at 95 C. The transient's
+initial operating point, taken with the supply at 0 V, had landed on a
+false state of the res_xhigh_po strings. Every power-up transient now
+starts from zero with ``uic``, as a power-up does.
+
+3.5 Operating points from node sets at the crossings
+----------------------------------------------------
+
+top_loop at tt stopped printing after the start port was added, and at six
+of the fifteen crossings top_loop, top_psrr or amp_gain found no working
+state, because Newton from the tt node sets landed on the zero-current
+state. The node-set file and its generator were removed. The AC and noise
+benches now take their operating point from a 150 us power-up transient
+from zero (ngspice's ``optran``). top_loop must repeat ``optran`` after its
+``reset``, or the second of its two AC runs linearises a different state,
+which gave a margin of 453 degrees at one crossing. amp_gain closed its DC
+loop through a 1 GH choke, which holds INN at 0 V during that transient, so
+the gain is now read across the amplifier's own inputs with a series
+signal source in a closed loop.

@@ -53,9 +53,9 @@ XKN  OUT   PC    TOPN  VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21
 * START is high only while the start-up runs. It holds DIODE near its
 * working level, so the mirror sources as soon as the start-up lets go
 * instead of waiting for 1.5 IB to slew several pF of gate down from VDD.
-* Weak on purpose: a strong pull leaves DIODE far low at hand-over, and the
-* mirror then drives VBG 20 % over its final value.
-XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3
+* Weak on purpose: a stronger pull leaves DIODE low at hand-over, and as it
+* recovers the mirror drives VBG up to 20 % over its final value when cold.
+XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
 
 * ---------------------------------------------------------------------------
 * Compensation, 3.3 pF to VSS

@@ -19,10 +19,11 @@ xwake     PB     START  VSS     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=
 xlift     VDD    START  VG      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1  ad=10  as=10  pd=41 ps=41  $ wide, lifts VG far enough at 2.7 V despite body effect
 
 * VBG sense divider
-* The core pull-down sees 0.9 VBG. 3.5 MOhm, ten equal segments, tap
-* after one.
-xdivide1  VBG     sense   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
-xdivide2  sense   divide2 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
+* The core pull-down sees 0.95 VBG. 3.5 MOhm in ten segments, the first
+* split in two around the tap.
+xdivide1  VBG     sense   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=23.725
+xdivide1b sense   divide1 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=23.725
+xdivide2  divide1 divide2 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
 xdivide3  divide2 divide3 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
 xdivide4  divide3 divide4 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
 xdivide5  divide4 divide5 VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
@@ -34,8 +35,8 @@ xdivide10 divide9 VSS     VSS  sky130_fd_pr__res_xhigh_po_0p35 l=47.45
 
 * Release pull-downs
 * In series, so START falls only once both the bias (NB) and the core
-* (VBG) conduct. The release level follows the pull-down's threshold, from
-* VBG near 0.6 V when hot to 1.1 V when cold.
+* (VBG) conduct. The release level follows the pull-down's threshold, so
+* it is lowest when hot. A later release when cold lets VBG overshoot.
 xbiasok   START   NB    release VSS  sky130_fd_pr__nfet_g5v0d10v5 w=8  l=4  ad=4   as=4   pd=17 ps=17  $ 8 times VDD/R or more at ff_hot, where NB is weakest
 xcoreok   release sense VSS     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2  ad=10  as=10  pd=41 ps=41  $ gm/ID 18 at the threshold for a sharp release
 

@@ -11,7 +11,7 @@ set sink_w     14 ;  set sink_l     18
 set mirror_w   12 ;  set mirror_l   15
 set cascode_w  10 ;  set cascode_l  4
 set tail_w     4  ;  set tail_l     8
-set start_w    1  ;  set start_l    20
+set start_w    0.5;  set start_l    20
 set mim_w      30 ;  set mim_l      27.5
 set mim_pitch  33
 
@@ -162,8 +162,8 @@ set x [expr {2 * [half_x 1 $cascode_l] + $cell_gap(n) * 1.5 + [half_x 1 $start_l
 set centre [expr {$cascode_y + $start_w / 2.0 + $ring_y(n)}]
 set pitch [expr {$start_l + $finger_space}]
 device xst n 1 $start_w $start_l $x $centre
-connect VSS   [expr {$x - $pitch / 2}] [expr {$centre - 0.25}]
-connect DIODE [expr {$x + $pitch / 2}] [expr {$centre + 0.25}]
+connect DIODE [expr {$x - $pitch / 2}] $centre
+connect VSS   [expr {$x + $pitch / 2}] $centre
 connect START $x [expr {$centre + $start_w / 2.0 + $bar_y(n)}]
 connect VSS [expr {$x - [half_x 1 $start_l]}] $cascode_y
 connect VSS [expr {$x + [half_x 1 $start_l]}] $cascode_y
