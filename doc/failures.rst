@@ -37,7 +37,7 @@ and the sinks held VG down until the node slewed down at 1.5 IB. The
 amplifier gained a START input that pulls DIODE down while the start-up
 runs. A first pull of W=1 L=4 held DIODE far below its working level, and
 the mirror then drove VREF 19 % over its final value at tt (top_tran). The
-pull is now W=1 L=20, which leaves no overshoot at tt and ff_hot.
+pull is now W=0.5 L=20 (see 1.5).
 
 1.4 Slow settling after a low hand-over when hot
 ------------------------------------------------
@@ -49,21 +49,23 @@ the fold nodes, pushed up to TAIL while NB was still rising on the sinks'
 offset was 31.9 us (ss, 125 C, 2.7 V). Three changes brought it to 24.1 us
 (run of ``make plots``, doc/startup_slowest.png): the compensation went from
 three MIM units to two (unity gain about 86 kHz at tt, margin 82 degrees),
-the NB diode leg runs at 2 IB so NB settles twice as fast, and the core
-release tap moved to 0.9 VBG. A short plateau of about 2 us remains after
-the hand-over in that case.
+and the NB diode leg runs at 2 IB so NB settles twice as fast. The weaker
+mirror-gate pull of 1.5 gave back about 1.6 us, so the slowest case is
+SLOWEST us in CI, above the 25 us aim. A short plateau remains after the
+hand-over in that case.
 
 1.5 Overshoot at the cold end
 -----------------------------
 
 At ss_cold VREF rose 13 % to 23 % over its final value after the hand-over.
-The wake device pulled PB so far that NB and the fold sinks were overdriven.
-The sinks then pulled DIODE low through the fold cascode, PC collapsed to
-0.1 V, and the mirror kept driving VG up after START had fallen. Halving the
-wake device (W=0.5 L=20) brought ss_cold to 9.3 %. A weaker DIODE pull, a
-pull limited by NB, and a smaller VG lift did not help. The cold crossings
-still show 9 % to 17 % (doc/crossings.rst), above the 5 % aim, and this
-stays open.
+The wake device pulled PB so far that NB and the fold sinks were overdriven,
+and the sinks and the START pull held DIODE low through the hand-over. As
+DIODE recovered, the mirror passed its gate's charging current to OUT and
+drove VG up after START had fallen. The wake device was halved (W=0.5
+L=20), the START pull halved (W=0.5 L=20), and the core release tap moved
+from 0.9 to 0.95 VBG, so the start-up lets go earlier when cold. A pull
+limited by NB and a smaller VG lift did not help. The overshoot is now
+OVERSHOOT.
 
 2. Bias
 =======
@@ -140,3 +142,26 @@ which gave a margin of 453 degrees at one crossing. amp_gain closed its DC
 loop through a 1 GH choke, which holds INN at 0 V during that transient, so
 the gain is now read across the amplifier's own inputs with a series
 signal source in a closed loop.
+
+3.6 Noise that changed between identical runs
+---------------------------------------------
+
+top_noise at ss_cold gave 152 to 198 uVrms from one run to the next with
+the same operating point to six digits. Only Q1's contribution moved: its
+stored base current differed by a factor of 2.4 and changed sign. The
+operating point from ``optran`` is the last point of a transient, and
+trapezoidal ringing left capacitive currents in the devices' stored
+currents, which the 1/f and shot noise sources use. The operating-point
+transient now integrates by Gear, and top_noise at ss_cold repeats to five
+digits (174.39 uVrms).
+
+3.7 A false bias state in the PNP array's bench
+-----------------------------------------------
+
+pnp_dvbe at the crossing ff, 3.6 V, -40 C with low resistors gave a
+delta-VBE ratio of 1.089 against about 1.01 elsewhere. Its plain operating
+point had landed on a false state of the bias with 88 uA in each emitter
+feed, where the PNPs run in high injection. The bench now takes its
+operating point from the same power-up transient as the AC benches, and
+prints nothing when a feed current lies outside 0.2 to 5 uA. The crossing
+then gives 1.0104.
