@@ -117,9 +117,10 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
      - high
      - A START port on the amplifier pulls the mirror gate down while the
        start-up runs; the NB leg runs at 2 IB; two MIM units instead of
-       three; the core release tap at 0.9 VBG.
-     - Row ``startup_offset`` at every corner (slowest 24.1 us) and the
-       waveform of the slowest case (doc/startup_slowest.png).
+       three. The slowest case is 25.8 us, above the 25 us aim (design
+       failures, section 1.4).
+     - Row ``startup_offset`` at every corner and the waveform of the
+       slowest case (doc/startup_slowest.png).
    * - C-2
      - The NC leg leaves the sinks about 50 mV above their saturation edge
        at ff_hot, and less once the bias resistor's coefficient is
@@ -140,8 +141,8 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
    * - C-4
      - Thirty samples do not show the offset row with confidence.
      - medium
-     - None in the circuit: 300 samples give 0.618 mV with a 95 % interval
-       of 0.572 to 0.671 mV.
+     - None in the circuit: 300 samples give 0.605 mV with a 95 % interval
+       of 0.560 to 0.658 mV.
      - ``make mismatch`` (doc/mismatch.rst).
    * - C-5
      - Block benches lived outside the sign-off and went stale.
@@ -153,9 +154,9 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
    * - C-6
      - VREF overshoots about 12 % at the cold end during start-up.
      - low
-     - A weaker wake device; the overshoot is printed by top_tran. It is
-       9.3 % at ss_cold and 9 % to 17 % at the cold crossings, above the
-       5 % aim, and stays open (design failures, section 1.5).
+     - A weaker wake device, a weaker START pull and a release tap at
+       0.95 VBG (design failures, section 1.5). The overshoot is printed
+       by top_tran and is 3.1 % or less at every corner and crossing.
      - ``overshoot_pct`` of top_tran at every corner and crossing.
    * - C-7
      - The noise stretch row misses at ff_hot.
@@ -192,8 +193,8 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
      - A pull on the mirror gate needs a port on the amplifier.
      - medium
      - The START port was added before the amplifier was drawn. The pull
-       is W=1 L=20, off with START below 0.1 V.
-     - Row ``startup_offset``; the mean of ``vos_mv`` (0.079 mV over 300
+       is W=0.5 L=20, off with START below 0.1 V.
+     - Row ``startup_offset``; the mean of ``vos_mv`` (0.002 mV over 300
        samples at tt, doc/mismatch.rst).
 
 2. Runs recorded for the findings
@@ -234,7 +235,7 @@ schematic unless said otherwise. The table gives each run and what it showed.
    * - C-1, L-5
      - top_start at every corner in CI, and ``make plots`` for the slowest
        case.
-     - Slowest 24.1 us (ss, 125 C, 2.7 V, +2.4 mV), against 34.7 us
+     - Slowest 25.8 us (ss, 125 C, 2.7 V, -2.4 mV), against 34.7 us
        before.
 
 3. Departures from the plan
@@ -266,8 +267,8 @@ The table lists each departure and its reason.
        The follower's inversion coefficient stays near 0.25.
    * - Start-up release
      - NB and VBG pull-downs in parallel
-     - In series, with the VBG device on 0.9 VBG from a res_xhigh_po
-       divider (finding R-1, then C-1).
+     - In series, with the VBG device on 0.95 VBG from a res_xhigh_po
+       divider (findings R-1, C-1 and C-6).
    * - Cascode gate legs
      - Not specified
      - PC drops a res_xhigh_po ratio times the reference Vgs below VDD
@@ -281,5 +282,6 @@ The table lists each departure and its reason.
        zero-current state at some crossings.
    * - Compensation
      - Sized for 150 kHz at the fastest crossing
-     - 3.3 pF, two MIM units: 86 kHz at tt and 140 kHz at the fastest
-       crossing (ss, -40 C, low R and C), margin at least 79.7 degrees.
+     - 3.3 pF, two MIM units: about 82 kHz at tt and 141 kHz at the
+       fastest crossing (ss, -40 C, low R and C), margin at least 79.7
+       degrees (doc/crossings.rst).

@@ -46,13 +46,13 @@ At 125 C the release pull-down's threshold is low, so the start-up lets go
 with VBG near 0.75 V. The loop then settles with its own time constant, and
 the fold nodes, pushed up to TAIL while NB was still rising on the sinks'
 6 pF of gate, took another 4 us to come down. The slowest start-up with
-offset was 31.9 us (ss, 125 C, 2.7 V). Three changes brought it to 24.1 us
-(run of ``make plots``, doc/startup_slowest.png): the compensation went from
-three MIM units to two (unity gain about 86 kHz at tt, margin 82 degrees),
-and the NB diode leg runs at 2 IB so NB settles twice as fast. The weaker
-mirror-gate pull of 1.5 gave back about 1.6 us, so the slowest case is
-SLOWEST us in CI, above the 25 us aim. A short plateau remains after the
-hand-over in that case.
+offset was 31.9 us (ss, 125 C, 2.7 V). Two changes brought it to 24.1 us
+(top_start at ss_cold, ``signoff sim``): the compensation went from three
+MIM units to two (unity gain about 86 kHz at tt, margin 82 degrees), and
+the NB diode leg runs at 2 IB so NB settles twice as fast. The weaker
+mirror-gate pull of 1.5 gave back about 1.7 us, so the slowest case is
+25.8 us in CI, above the 25 us aim (doc/startup_slowest.png). A short
+plateau remains after the hand-over in that case.
 
 1.5 Overshoot at the cold end
 -----------------------------
@@ -65,7 +65,8 @@ drove VG up after START had fallen. The wake device was halved (W=0.5
 L=20), the START pull halved (W=0.5 L=20), and the core release tap moved
 from 0.9 to 0.95 VBG, so the start-up lets go earlier when cold. A pull
 limited by NB and a smaller VG lift did not help. The overshoot is now
-OVERSHOOT.
+3.1 % or less at every corner and crossing (doc/crossings.rst), inside
+the 5 % aim.
 
 2. Bias
 =======
