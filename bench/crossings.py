@@ -13,6 +13,7 @@ drops both terms of the kit's model.
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
@@ -46,20 +47,38 @@ CROSSINGS = [
     ("ff_hot_tc", "ff", 3.6, 125, "low", True),
 ]
 
-# figure, heading, lowest, highest (from the Ankor specification and the cells' rows)
+# figure, heading, and the row whose limits judge it ("" for none)
 FIGURES = [
-    ("top_tran.vout", "VREF (V)", 1.144, 1.256),
-    ("top_tran.t_settle_us", "Settle (us)", None, 50),
-    ("top_tran.overshoot_pct", "Overshoot (%)", None, None),
-    ("top_tran.idd_ua", "IDD (uA)", None, 40),
-    ("top_loop.pm_deg", "PM (deg)", 55, None),
-    ("top_loop.ugf_hz", "UGF (kHz)", None, None),
-    ("top_loop.fold_margin_mv", "Fold margin (mV)", 100, None),
-    ("top_psrr.psrr_dc_db", "PSRR DC (dB)", 45, None),
-    ("amp_gain.gain_db", "Amp gain (dB)", 70, None),
-    ("pnp_dvbe.dvbe_ratio", "dVBE / VT ln 8", 1.006, 1.018),
-    ("rnet_ratio.k", "R1 / R3", 9.715, 9.734),
+    ("top_tran.vout", "VREF (V)", "ankor.limits:vout"),
+    ("top_tran.t_settle_us", "Settle (us)", "ankor.limits:startup"),
+    ("top_tran.overshoot_pct", "Overshoot (%)", ""),
+    ("top_tran.idd_ua", "IDD (uA)", "ankor.limits:idd"),
+    ("top_loop.pm_deg", "PM (deg)", "ankor.limits:pm"),
+    ("top_loop.ugf_hz", "UGF (kHz)", ""),
+    ("top_loop.fold_margin_mv", "Fold margin (mV)", "fold"),
+    ("top_psrr.psrr_dc_db", "PSRR DC (dB)", "ankor.limits:psrr_dc"),
+    ("amp_gain.gain_db", "Amp gain (dB)", "amp:gain"),
+    ("pnp_dvbe.dvbe_ratio", "dVBE / VT ln 8", "pnp_array:dvbe_ratio"),
+    ("rnet_ratio.k", "R1 / R3", "rnet:ratio"),
 ]
+
+# The fold nodes must stay 100 mV above the sinks' saturation edge.
+FOLD_MARGIN_MV = 100
+
+
+def limits(row):
+    """(lowest, highest) of a [[spec]] row in signoff/, or of the fold margin."""
+    if not row:
+        return None, None
+    if row == "fold":
+        return FOLD_MARGIN_MV, None
+    config, name = row.split(":")
+    specs = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())["spec"]
+    found = [spec for spec in specs if spec["name"] == name]
+    if len(found) != 1:
+        raise SystemExit(f"crossings.py: no single row {name} in signoff/{config}.toml")
+    return found[0].get("min"), found[0].get("max")
+
 
 CONFIG = """kind = "models"
 kit = "sky130"
@@ -145,7 +164,7 @@ def table(results):
              "A mark (*) is a figure outside its limit, and a miss is listed below the table.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Crossing", "     - Process, VDD, temperature"]
-    lines += [f"     - {heading}" for _, heading, _, _ in FIGURES]
+    lines += [f"     - {heading}" for _, heading, _ in FIGURES]
     misses = []
     for (name, process, vdd, temp, rescap, restored), figures in results:
         conditions = f"{process}, {vdd} V, {temp} C"
@@ -154,7 +173,8 @@ def table(results):
         if restored:
             conditions += ", xhigh_po coefficient restored"
         lines += [f"   * - {name}", f"     - {conditions}"]
-        for figure, heading, lowest, highest in FIGURES:
+        for figure, heading, row in FIGURES:
+            lowest, highest = limits(row)
             value = figures.get(figure)
             text, missing = cell(figure, value)
             outside = value is not None and ((lowest is not None and value < lowest)
