@@ -2,111 +2,163 @@
 
 Ankor is an untrimmed 1.2 V bandgap voltage reference IP on SKY130 for
 power-management chips. It runs from a 2.7 to 3.6 V rail over -40 to 125 C,
-drives a 10 pF MOS gate load, and draws 19.8 uA at tt (section 2). Its output error before
-trim is budgeted at 36 mV of 3-sigma mismatch spread plus 20 mV of corner
-shift, which one chip-level trim code covers.
+drives a 10 pF MOS gate load, and draws 20.7 uA at tt (section 2). Its
+output error before trim is budgeted at 36 mV of 3-sigma mismatch spread
+plus 20 mV of corner shift, which one chip-level trim code covers.
 
 The core is an emitter-side Kuijk loop with a 1:8 pair of substrate PNPs and
 res_high_po ratio resistors. A PMOS-input folded cascode amplifier with
-1400 um2 input devices holds the loop's offset to 0.634 mV sigma at tt
-(section 2), and a
-native NMOS follower drives the core. A res_high_po divider scales the
-bandgap voltage (VBG, 1.233 V at tt in the run of section 2) to VREF at
-1.200 V. A constant-Vgs/R bias on
-res_xhigh_po feeds the amplifier, and a resistor-fed start-up wakes the bias
-and the core and then turns itself off.
+1400 um2 input devices holds the loop's offset to 0.605 mV sigma at tt
+over 300 mismatch samples (section 2.3), and a native NMOS follower drives
+the core. A res_high_po divider scales the bandgap voltage (VBG, 1.233 V at
+tt) to VREF at 1.200 V. A constant-Vgs/R bias on res_xhigh_po feeds the
+amplifier, and a resistor-fed start-up wakes the bias and the core, holds
+the amplifier's mirror gate near its working level, and then turns itself
+off. The amplifier, the PNP array and the ratio resistors are drawn, and
+every whole-reference figure is simulated on their extracted netlists.
 
 ## 1. Block diagram
 
     VDD ──┬──────────────┬─────────────────────────┬───────────────┐
           │              │                         │               │
        ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐     │
-       │ bias ├──NB NC──►│ amp         ├──────────►│ follower │     │
+       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │     │
        └──┬───┘          │ folded      │           └────┬─────┘     │
           │   ┌─────────►│ cascode     │                │ VBG ──────┼──► divider ─► VREF (10 pF gate load)
        ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐  │
-       │ startup │   ┌──►│             │◄──┐     │ rnet          │  │
+       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │  │
        └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │  │
        lifts PB, VG  │                     │     │ R2: VBG to B  │  │
        senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │  │
        VBG           │                     B ◄───┤               │  │
                      │                           └──────┬────────┘  │
                   ┌──┴───────────────┐                  │ EB        │
-                  │ pnp_array 3 by 3 │◄─────────────────┘           │
+                  │ pnp_array [drawn]│◄─────────────────┘           │
                   │ Q1 centre, Q2 x8 │                              │
                   └──────┬───────────┘                              │
     VSS ─────────────────┴──────────────────────────────────────────┘
 
 The cells are hand-written SPICE subcircuits in `ip/`, except `rnet.sp` and
 `divider.sp`, which `ip/resistors.py` writes. The top `ip/ankor.sp` wires
-them with estimated wire loads.
+them with estimated wire loads for the routing between cells. The cells
+marked drawn have a Magic script each in `layout/`.
+
+The table lists each cell with its ports.
 
 | Cell | Ports | Content |
 |---|---|---|
 | ankor | VDD VSS VREF | top level |
-| bias | VDD VSS PB PC NB NC | Vgs/R reference on 700 kOhm of res_xhigh_po, 1 uA, cascode gate legs |
-| startup | VDD VSS PB VG NB VBG | 4 MOhm feed, PB and VG injectors, series release on NB and 0.8 VBG |
-| amp | VDD VSS INP INN OUT PB PC NB NC | PMOS-input folded cascode, two 35 x 35 um MIM capacitors to VSS |
+| bias | VDD VSS PB PC NB NC | Vgs/R reference on 700 kOhm of res_xhigh_po_0p35, 1 uA, NB leg at 2 IB, PC leg, wide-swing NC leg |
+| startup | VDD VSS PB VG NB VBG START | 4 MOhm feed, PB and VG injectors, series release on NB and 0.95 VBG |
+| amp | VDD VSS INP INN OUT PB PC NB NC START | PMOS-input folded cascode, START pull on the mirror gate, two 30 x 27.5 um MIM units to VSS (3.3 pF) |
 | follower | VDD VG VBG VSS | two nfet_05v0_nvt, W/L 100 in all |
 | pnp_array | EA EB VSS | nine pnp_05v5_W3p40L3p40, Q1 at the centre |
-| rnet | VBG A B EB VSS | R1 = R2 = 9.714 R3, res_high_po units of 10.8 kOhm |
+| rnet | VBG A B EB VSS | R1 = R2 = 9.725 R3, res_high_po_1p41 units of l = 46 um |
 | divider | VBG VREF VSS | 1 over 36 units, VREF = 36/37 VBG |
 
 ## 2. Results
 
-The table below is the specification's table from the CI run of commit
-19c4e6c (`bash .ci/run` in a clean clone on 2026-12-25), read from that
-run's `spec/table.md` and `spec/values.csv`. Every figure comes from the
-schematic, with estimated wire loads and no extracted layout.
+### 2.1 The specification's rows
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Output voltage, typical corner (V) | 1.144 to 1.256 | 1.1997 | | | met |
-| Output voltage, every corner (V) | 1.144 to 1.256 | 1.1997 | 1.1967 | 1.1953 | met |
-| Corner shift from tt (mV) | at most 20 | | 3.0 | 4.3 | met (goal 4.346) |
-| Box-method TC, -40 to 125 C (ppm/C) | at most 50 | 20.93 | 22.31 | 21.59 | met |
-| Mean +- 3 sigma under mismatch (mV) | 1144 to 1256 | 1175.2 to 1221.3 | 1172.0 to 1218.7 | 1171.2 to 1216.2 | met |
-| Output sigma under mismatch, 30 samples (mV) | at most 12 | 7.69 | | | met |
-| Amplifier offset sigma, 30 samples (mV) | at most 0.8 | 0.634 | | | met |
-| PSRR at DC (dB) | at least 45 | 83.2 | 82.2 | 64.6 | met |
-| PSRR at 100 kHz (dB), stretch | at least 30 | 41.5 | 42.5 | 39.2 | met |
-| Loop phase margin (deg) | at least 55 | 84.4 | 84.5 | 84.1 | met |
-| Start-up and settling to 1 % (us) | at most 50 | 14.5 | 19.1 | 25.6 | met |
-| Supply current (uA) | at most 40 | 19.79 | | | met |
-| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 180.4 | 166.3 | 200.9 | missed at ff_hot |
-| Model against transistors (mV) | at most 3 | | | | not built |
-| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V (us) | at most 50 | 30.7 | 34.7 | 26.7 | met (worst of 8 each) |
+The table below holds the specification's rows from the CI run of commit
+3a7f005 (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25),
+read from that run's `build/signoff/ankor/spec/values.csv`. The three
+corner columns come from the extracted netlists of the drawn cells (amp,
+pnp_array, rnet) with the other cells as schematics. The last column is the
+worst corner with every cell as a schematic, from `signoff sim --schematic`
+on the same commit. The later commits change no cell, bench or
+configuration. The schematic's mismatch spread is lower than the extracted
+core's at the same seeds, and the 300-sample record of section 2.3, on the
+extracted core, is the one to use.
 
-The run ended `SIGNOFF OPEN`: the model row has no bench yet and stands in
-`signoff/pending` with the other parts not built. The noise row is a stretch
+| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Status |
+|---|---|---|---|---|---|---|
+| Output voltage, typical corner (V) | 1.144 to 1.256 | 1.2000 | | | 1.2000 | met |
+| Output voltage, every corner (V) | 1.144 to 1.256 | 1.2000 | 1.1969 | 1.1958 | 1.1958 | met |
+| Corner shift from tt (mV) | at most 20 | | -3.1 | -4.2 | 4.2 | met (goal 4.215) |
+| Box-method TC, -40 to 125 C (ppm/C) | at most 50 | 21.34 | 21.98 | 22.09 | 22.08 | met |
+| Mean +- 3 sigma under mismatch, 30 samples (mV) | 1144 to 1256 | 1183.8 to 1223.0 | 1180.3 to 1220.1 | 1179.5 to 1219.7 | 1178.8 to 1213.3 | met |
+| Output sigma under mismatch, 30 samples (mV) | at most 12 | 6.53 | | | 4.97 | met |
+| Amplifier offset sigma, 30 samples (mV) | at most 0.8 | 0.578 | | | 0.422 | met |
+| PSRR at DC (dB) | at least 45 | 81.8 | 80.3 | 65.9 | 66.1 | met |
+| PSRR at 100 kHz (dB), stretch | at least 30 | 36.1 | 36.9 | 34.4 | 37.3 | met |
+| Loop phase margin (deg) | at least 55 | 82.1 | 81.9 | 81.8 | 81.5 | met |
+| Start-up and settling to 1 % (us) | at most 50 | 15.0 | 10.8 | 18.0 | 17.5 | met |
+| Supply current (uA) | at most 40 | 20.71 | | | 20.71 | met |
+| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 191.4 | 173.8 | 220.7 | 222.9 | missed at ff_hot |
+| Model against transistors (mV) | at most 3 | | | | | not built |
+| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V (us) | at most 50 | 22.6 | 25.8 | 19.5 | 25.0 | met (worst of 8 each) |
+
+The run ended `SIGNOFF OPEN`. The model row has no bench yet and stands in
+`signoff/pending` with the model and its fault. The noise row is a stretch
 row, so its miss at ff_hot is printed and gates nothing. The amplifier
-dominates there (159 uVrms of 201).
+dominates there (179.8 uVrms of 220.7).
+
+### 2.2 Drawn cells
+
+Each drawn cell has its own configuration of kind analog, in which DRC,
+LVS and one row on the cell alone are judged on the extracted netlist at
+the three corners. The table gives the same CI run.
+
+| Cell | Row | Limit | tt | ss_cold | ff_hot | DRC, LVS | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| amp | DC gain into the follower gate (dB) | at least 70 | 101.6 | 104.2 | 86.1 | 0 errors, match | 28872 |
+| pnp_array | delta-VBE over VT ln 8 at equal currents | 1.006 to 1.018 | 1.0115 | 1.0117 | 1.0123 | 0 errors, match | 481 |
+| rnet | R1 over R3 | 9.715 to 9.734 | 9.7246 | 9.7247 | 9.7244 | 0 errors, match | 5235 |
+
+The amplifier's pair is a common-centroid ABBA/BAAB quad in one n-well tied
+to TAIL with end dummies, and its sinks and mirror stacks are interleaved
+with end dummies. The PNP array has Q1 at the centre of a 3 by 3 array. The
+resistor row interleaves R1 and R2 around R3 and the two trim segments, with
+two dummies at each end. Pictures are in `doc/amp_layout.png`,
+`doc/pnp_array_layout.png` and `doc/rnet_layout.png` (`make plots`).
+
+### 2.3 Records outside CI
+
+The records below are kept in `doc/` with the run that made them.
+
+| Record | Target | Result |
+|---|---|---|
+| Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | 15 crossings, every row and the 100 mV fold margin met; fold margin at least 134.5 mV, overshoot at most 3.1 % |
+| 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | VREF sigma 7.11 mV (95 %: 6.58 to 7.73), offset sigma 0.605 mV (95 %: 0.560 to 0.658) |
+| Slowest start-up with offset (`doc/startup_slowest.png`) | `make plots` | ss, 125 C, 2.7 V, -2.4 mV settles at 25.8 us |
+
+One aim of the design is not met. The slowest start-up with a 3-sigma
+offset takes 25.8 us (ss, 125 C, 2.7 V) against an aim of 25 us. VREF
+overshoots by at most 3.1 % during start-up at every corner and crossing,
+inside its aim of 5 %. Both are described in the design failures, section 1.
 
 ## 3. Use
 
-Two commands serve the project:
+The commands below serve the project.
 
 | Command | What it does |
 |---|---|
 | `make` | characterises the reference at tt with every bench and prints the table (`make CORNER=ss_cold` for another corner) |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the amplifier, the PNP array and the ratio resistors into `build/gds/` |
+| `make test` | runs the pytest cases, draws the layout, then runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the short benches at the crossings of the ranges and writes `doc/crossings.rst` |
+| `make mismatch` | runs 300 mismatch samples at tt and writes `doc/mismatch.rst` |
+| `make plots` | writes the layout pictures and the slowest start-up waveform into `doc/` |
+| `make gmid` | sweeps the gm/ID tables in `gmid/` |
 
-`make test` needs `signoff`, the sign-off command installed on the project's
-machines, beside ngspice 45 and the sky130A PDK in `$PDK_ROOT`. Only a run
-whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`, which CI prints.
-`make gmid` sweeps the gm/ID tables in `gmid/`, and
-`python3 bench/working_point.py` rewrites the node sets in
-`bench/working_point.sp`.
+`make test` is what CI runs. It needs `signoff`, the sign-off command
+installed on the project's machines, beside ngspice 45, Magic, Netgen,
+KLayout and the sky130A PDK in `$PDK_ROOT`. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`, which CI prints.
 
 ## 4. Files
+
+The folders hold the following.
 
 | Folder | Content |
 |---|---|
 | `ip/` | the cells and the top level |
-| `bench/` | ngspice testbenches of the whole reference, `bench/blocks/` those of single cells |
+| `layout/` | one Magic script for each drawn cell, and the picture script |
+| `bench/` | ngspice testbenches, the crossing, mismatch and start-up record scripts |
 | `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts |
 | `gmid/` | gm/ID tables of the 5 V devices and their sweep |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `doc/` | design review findings and design failures |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest cases with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review findings, design failures, records and pictures |
