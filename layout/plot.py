@@ -4,8 +4,10 @@
 """Usage: $PYTHON_EXE layout/plot.py CELL ...
 
 Run from the project root. Reads build/gds/CELL.gds and writes
-doc/CELL_layout.png, captioned with the script that draws the cell."""
+doc/CELL_layout.png, captioned with the script that draws the cell and
+the commit."""
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,7 +46,8 @@ def plot(cell):
     # It goes on a layer of its own in the copy held in memory; the GDS
     # is left as it is.
     box = top.dbbox()
-    text = f"{cell}, drawn by layout/{cell}.tcl"
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    text = f"{cell}, drawn by layout/{cell}.tcl, commit {head}"
     size = box.width() / 45
     caption = layout.layer(db.LayerInfo.from_string(CAPTION_LAYER))
     top.shapes(caption).insert(db.DText(text, db.DTrans(box.left, box.bottom - 2 * size), size, -1))

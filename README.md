@@ -66,7 +66,7 @@ read from that run's `build/signoff/ankor/spec/values.csv`. The three
 corner columns come from the extracted netlists of the drawn cells (amp,
 pnp_array, rnet) with the other cells as schematics. The last column is the
 worst corner with every cell as a schematic, from `signoff sim --schematic`
-on the same commit. The later commits change no cell, bench or
+on the same commit. The later commits change no cell, testbench deck or
 configuration. The schematic's mismatch spread is lower than the extracted
 core's at the same seeds, and the 300-sample record of section 2.3, on the
 extracted core, is the one to use.
