@@ -51,8 +51,16 @@ offset was 31.9 us (ss, 125 C, 2.7 V). Two changes brought it to 24.1 us
 MIM units to two (unity gain about 86 kHz at tt, margin 82 degrees), and
 the NB diode leg runs at 2 IB so NB settles twice as fast. The weaker
 mirror-gate pull of 1.5 gave back about 1.7 us, so the slowest case is
-25.8 us in CI, above the 25 us aim (doc/startup_slowest.png). A short
-plateau remains after the hand-over in that case.
+25.8 us in CI, above the 25 us aim (doc/startup_slowest.png). VBG still
+waits near 0.8 V for about 5 us after the hand-over in that case: the tail
+current runs before the sinks conduct, so the fold nodes rise to TAIL
+during the ramp, the fold cascodes turn off and DIODE floats up until the
+sinks pull the fold nodes down. Pull-downs on both fold nodes while START is
+high (W=0.5 and W=2, L=20) cut the slowest case to 24.5 and 22.1 us on the
+schematic but raised the cold overshoot to 7.3 % and 19.5 % (crossing ss,
+-40 C, low R and C), so they were not kept. Hot start-up and cold overshoot
+trade against each other through every knob tried, and this aim stays
+open.
 
 1.5 Overshoot at the cold end
 -----------------------------
