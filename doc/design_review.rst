@@ -117,8 +117,9 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
      - high
      - A START port on the amplifier pulls the mirror gate down while the
        start-up runs; the NB leg runs at 2 IB; two MIM units instead of
-       three. The slowest case is 25.8 us, above the 25 us aim (design
-       failures, section 1.4).
+       three. The slowest case is 25.8 us, above the 25 us aim, with VBG
+       waiting about 5 us after the hand-over when hot (design failures,
+       section 1.4).
      - Row ``startup_offset`` at every corner and the waveform of the
        slowest case (doc/startup_slowest.png).
    * - C-2

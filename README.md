@@ -124,7 +124,8 @@ The records below are kept in `doc/` with the run that made them.
 | Slowest start-up with offset (`doc/startup_slowest.png`) | `make plots` | ss, 125 C, 2.7 V, -2.4 mV settles at 25.8 us |
 
 One aim of the design is not met. The slowest start-up with a 3-sigma
-offset takes 25.8 us (ss, 125 C, 2.7 V) against an aim of 25 us. VREF
+offset takes 25.8 us (ss, 125 C, 2.7 V) against an aim of 25 us, and VBG
+waits near 0.8 V for about 5 us after the hand-over in that case. VREF
 overshoots by at most 3.1 % during start-up at every corner and crossing,
 inside its aim of 5 %. Both are described in the design failures, section 1.
 
