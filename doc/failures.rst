@@ -105,12 +105,12 @@ A DC temperature sweep (top_tc at tt) jumped to VREF of about 250 V from
 sense node near -1000 V. The res_xhigh_po body resistance falls and turns
 negative at several hundred volts across a segment, so once Newton steps
 far outside the rails it can converge there. A full set of node sets from
-the tt operating point (``bench/working_point.py``) fixed the AC and noise
-benches at the three corners, but the cold end still failed on some
-mismatch samples at ss_cold. The temperature sweep and the mismatch bench
-therefore power the reference up by transient at each point, as silicon
-does, and read VREF 70 to 80 us (90 to 100 us for mismatch) after the
-ramp starts.
+the tt operating point (``bench/working_point.py``, since removed, see 3.5)
+fixed the AC and noise benches at the three corners, but the cold end still
+failed on some mismatch samples at ss_cold. The temperature sweep and the
+mismatch bench therefore power the reference up by transient at each point,
+as silicon does, and read VREF 70 to 80 us (90 to 100 us for mismatch)
+after the ramp starts.
 
 3.2 Operating point tolerance in the offset reading
 ---------------------------------------------------
