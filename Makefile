@@ -9,7 +9,7 @@ CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout plots crossings mismatch test pytest signoff clean
+.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep test pytest signoff clean
 
 all: characterise
 
@@ -29,6 +29,10 @@ crossings: layout
 mismatch: layout
 	$(PYTHON) bench/mismatch.py 300
 
+# Error model: 10,000 dice through the model from 300 block samples at tt
+model-sweep: layout
+	$(PYTHON) bench/model_sweep.py 10000 300
+
 # Drawn core, GDS into build/gds
 # Magic exits 0 even when a script stops half way, so the GDS is checked.
 layout: $(CELLS:%=build/gds/%.gds)
@@ -43,6 +47,10 @@ build/gds/%.gds: layout/%.tcl
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(CELLS)
 	$(PYTHON) bench/startup_plot.py ss_cold
+
+# Datasheet curves at tt, ss_cold and ff_hot, from fresh runs of the top benches
+datasheet: layout
+	$(PYTHON) bench/datasheet.py
 
 # Tests and sign-off
 test: pytest layout signoff

@@ -64,6 +64,7 @@ if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   let loop = -1 / (1 - 1 / (2 * (ac1.iprobe_v * vout_i - ac1.vout_v * iprobe_i) + ac1.vout_v + iprobe_i))
   let loop_db = db(loop)
   let loop_deg = cph(loop) * 180 / pi
+  write top_loop.raw loop_db loop_deg
   meas ac ugf_hz when loop_db=0 fall=1
   meas ac phase_deg find loop_deg at=ugf_hz
   meas ac dc_gain_db find loop_db at=1

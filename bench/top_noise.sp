@@ -23,6 +23,8 @@ op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   noise v(vref) vsupply dec 20 10 100k 1
+  setplot noise1
+  write top_noise_density.raw all
   setplot noise2
   write top_noise.raw all
 else

@@ -23,6 +23,7 @@ op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   ac dec 10 0.1 1meg
+  write top_psrr.raw v(vref)
   meas ac gain_dc find vdb(vref) at=0.1
   meas ac gain_100k find vdb(vref) at=100k
   let psrr_dc_db = -gain_dc

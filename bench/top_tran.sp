@@ -17,6 +17,7 @@ xload vref 0 gate_load
 set num_threads=1
 save v(vref) v(vdd) i(vsupply) v(xtop.xloop.start) v(xtop.xloop.vbg) @r.xtop.xloop.xstartup.xfeed1.x0.rend1[i]
 tran 50n 150u 0 200n uic
+write top_tran.raw v(vref) v(vdd) v(xtop.xloop.start) v(xtop.xloop.vbg)
 
 * Final values, last 10 us
 meas tran vout avg v(vref) from=140u to=150u

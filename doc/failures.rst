@@ -174,3 +174,30 @@ feed, where the PNPs run in high injection. The bench now takes its
 operating point from the same power-up transient as the AC benches, and
 prints nothing when a feed current lies outside 0.2 to 5 uA. The crossing
 then gives 1.0104.
+
+4. Error model
+==============
+
+4.1 Amplifier offset over temperature from one DC sweep
+-------------------------------------------------------
+
+The model bench first read the amplifier's offset from one DC temperature
+sweep, -40 to 125 C, after a power-up operating point at the corner. The
+sweep's first point at -40 C was solved again from zero by Newton and landed
+on a false state with VBG near 638 V, and only later points recovered. The
+transient fallback (``optran``) does not help there, because it reruns the
+150 us power-up at every point of a sweep, which took 38 s. Eight
+temperatures and the corner's own now have a power-up operating point each,
+and the run stops when VBG lies more than 1 mV from the model's level or the
+start-up is on.
+
+4.2 A second root of the core equations
+---------------------------------------
+
+The first solver bracketed I2 between the ends of the PNP law's current range.
+With an amplifier offset larger than I2 R2 at the low end, I1 falls to zero
+there and the balance of the equations turns negative again, so the bracket
+held two roots, or none that it could see. A test drawing 2000 dice with
+1.5 mV offsets failed on it. The solver now scans down from the highest
+current, where the balance is negative, to the first positive value, which
+brackets the working point alone.

@@ -11,7 +11,9 @@ garbled.raw          parabola_up.raw with its variable count garbled
 tc_sweep.raw         the parabola as the top_tc bench writes it, start-up off
 tc_startup_on.raw    the same with the start-up still on at 125 C
 diode_temp.raw       written by ngspice itself from diode_temp.sp (run with --ngspice)
+model_garbled.json   a model parameter file cut short inside its PNP table
 """
+import json
 import struct
 import subprocess
 import sys
@@ -50,6 +52,15 @@ def sweep(start_up):
                            for temperature in TEMPERATURES)
 
 
+def garbled_parameters():
+    """A parameter file as the model bench writes it, cut short."""
+    table = {"corner": "tt", "temperature": 27.0,
+             "pnp": {"temperatures": [-40.0, 27.0, 125.0], "log10_currents": [-7.0, -6.0, -5.0],
+                     "vbe": [[0.80, 0.86, 0.92], [0.62, 0.68, 0.74], [0.38, 0.44, 0.50]]}}
+    text = json.dumps(table, indent=1)
+    return text[: text.index("0.68")]
+
+
 def main():
     whole = binary(TEMPERATURES)
     (HERE / "parabola_up.raw").write_bytes(whole)
@@ -58,6 +69,7 @@ def main():
     (HERE / "garbled.raw").write_bytes(whole.replace(b"No. Variables: 2", b"No. Variables: two"))
     (HERE / "tc_sweep.raw").write_bytes(sweep(lambda temperature: 0.016))
     (HERE / "tc_startup_on.raw").write_bytes(sweep(lambda temperature: 0.016 if temperature < 125 else 0.4))
+    (HERE / "model_garbled.json").write_text(garbled_parameters())
     if "--ngspice" in sys.argv:
         subprocess.run(["ngspice", "-b", "diode_temp.sp"], cwd=HERE, check=True, capture_output=True)
 

@@ -1,0 +1,490 @@
+# -----------------------------------------------------------------------------
+# model.py  error and noise model of the Ankor core
+# -----------------------------------------------------------------------------
+"""Error and noise model of the Ankor reference.
+
+The core is solved from its own equations, with the laws of one PNP unit,
+one resistor unit and the amplifier taken from block simulations:
+
+    A    = VBE1(I1)                  Q1, one unit
+    B    = VBE2(I2) + I2 R3          Q2, eight units in parallel
+    A - B = VOS                      amplifier offset at the loop's levels
+    VBG  = A + I1 R1 = B + I2 R2
+    VREF = VBG Rb / (Ra + Rb)
+"""
+import importlib.util
+import json
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+class ModelError(ValueError):
+    """The parameters cannot give a figure."""
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+# -----------------------------------------------------------------------------
+# Design counts
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Design:
+    r1_units: int
+    r1_trims: int
+    r2_units: int
+    r2_trims: int
+    r3_units: int
+    top_units: int
+    bottom_units: int
+    q1_units: int
+    q2_units: int
+
+
+def design_of(root):
+    """Counts from ip/resistors.py and the PNP array's schematic."""
+    root = Path(root)
+    spec = importlib.util.spec_from_file_location("resistors", root / "ip/resistors.py")
+    resistors = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(resistors)
+
+    emitters = {"EA": 0, "EB": 0}
+    text = (root / "ip/pnp_array.sp").read_text()
+    for match in re.finditer(r"(?mi)^x\S+\s+\S+\s+\S+\s+(\S+)\s+sky130_fd_pr__pnp_05v5\S*", text):
+        emitter = match.group(1).upper()
+        if emitter in emitters:
+            emitters[emitter] += 1
+    if not all(emitters.values()):
+        raise ModelError("the PNP array's schematic has no unit on EA or on EB")
+
+    return Design(r1_units=resistors.CORE_UNITS, r1_trims=1,
+                  r2_units=resistors.CORE_UNITS, r2_trims=1,
+                  r3_units=resistors.PTAT_UNITS,
+                  top_units=resistors.TOP_UNITS, bottom_units=resistors.BOTTOM_UNITS,
+                  q1_units=emitters["EA"], q2_units=emitters["EB"])
+
+
+# -----------------------------------------------------------------------------
+# Device laws
+# -----------------------------------------------------------------------------
+def _table(values, what, shape=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} holds something that is not a number") from None
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ModelError(f"{what} is empty or holds a value that is not finite")
+    if shape is not None and array.shape != shape:
+        raise ModelError(f"{what} has shape {array.shape}, not {shape}")
+    return array
+
+
+def _axis(values, what):
+    array = _table(values, what)
+    if array.ndim != 1 or array.size < 2 or np.any(np.diff(array) <= 0):
+        raise ModelError(f"{what} must rise in at least two steps")
+    return array
+
+
+def _at_temperature(temperatures, values, celsius, what):
+    """Linear in temperature between the run's points, exact on them."""
+    if not temperatures[0] - 1e-9 <= celsius <= temperatures[-1] + 1e-9:
+        raise ModelError(f"{what} covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {celsius:g} C")
+    return np.array([np.interp(celsius, temperatures, column) for column in np.atleast_2d(values.T)]).squeeze()
+
+
+@dataclass(frozen=True)
+class PnpLaw:
+    """VBE of one unit against emitter current and temperature."""
+    temperatures: np.ndarray
+    log_currents: np.ndarray
+    vbe: np.ndarray
+
+    def at(self, celsius):
+        """VBE against emitter current at one temperature."""
+        row = _at_temperature(self.temperatures, self.vbe, celsius, "the PNP run")
+
+        def vbe(current):
+            if not current > 0:
+                raise ModelError(f"no VBE for an emitter current of {current:g} A")
+            log_current = math.log10(current)
+            if not self.log_currents[0] <= log_current <= self.log_currents[-1]:
+                raise ModelError(f"{current:g} A lies outside the PNP run's currents")
+            return float(np.interp(log_current, self.log_currents, row))
+
+        return vbe
+
+    def __call__(self, current, celsius):
+        return self.at(celsius)(current)
+
+    def resistance(self, current, celsius):
+        """Small-signal emitter resistance dVBE/dIE."""
+        vbe = self.at(celsius)
+        step = 1e-3
+        return (vbe(current * (1 + step)) - vbe(current * (1 - step))) / (2 * step * current)
+
+
+@dataclass(frozen=True)
+class ResistorLaw:
+    """One l=46 unit and one trim segment against temperature."""
+    temperatures: np.ndarray
+    unit: np.ndarray
+    trim: np.ndarray
+
+    def __call__(self, celsius):
+        unit = float(_at_temperature(self.temperatures, self.unit, celsius, "the resistor run"))
+        trim = float(_at_temperature(self.temperatures, self.trim, celsius, "the resistor run"))
+        return unit, trim
+
+
+@dataclass(frozen=True)
+class AmplifierLaw:
+    """Input difference that holds the output at the loop's level."""
+    temperatures: np.ndarray
+    offset: np.ndarray
+    gain_db: float
+
+    def __call__(self, celsius):
+        return float(_at_temperature(self.temperatures, self.offset, celsius, "the amplifier run"))
+
+
+@dataclass(frozen=True)
+class NoiseLaw:
+    """Block densities at the corner's temperature, V/sqrt(Hz)."""
+    frequency: np.ndarray
+    amplifier: np.ndarray
+    q1: np.ndarray
+    q2: np.ndarray
+    loop: np.ndarray          # amplifier and follower, VBG over (INP - INN)
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """Sigmas of the block samples: volts for offsets, fractions for resistors."""
+    samples: int
+    source: str
+    offset: float
+    dvbe: float
+    r1: float
+    r2: float
+    r3: float
+    divider: float
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    temperature: float
+    pnp: PnpLaw
+    resistor: ResistorLaw
+    amplifier: AmplifierLaw
+    noise: NoiseLaw | None = None
+    mismatch: Mismatch | None = None
+
+
+def _section(data, key):
+    if not isinstance(data.get(key), dict):
+        raise ModelError(f"the parameter file has no section {key}")
+    return data[key]
+
+
+def _field(section, key, name):
+    if key not in section:
+        raise ModelError(f"section {name} of the parameter file has no {key}")
+    return section[key]
+
+
+def parameters_from(data):
+    """Parameters from the dictionary that the model bench writes."""
+    if not isinstance(data, dict):
+        raise ModelError("the parameter file does not hold a table")
+    pnp = _section(data, "pnp")
+    temperatures = _axis(_field(pnp, "temperatures", "pnp"), "pnp temperatures")
+    log_currents = _axis(_field(pnp, "log10_currents", "pnp"), "pnp currents")
+    vbe = _table(_field(pnp, "vbe", "pnp"), "pnp vbe", (temperatures.size, log_currents.size))
+
+    resistor = _section(data, "resistor")
+    resistor_temperatures = _axis(_field(resistor, "temperatures", "resistor"), "resistor temperatures")
+    size = (resistor_temperatures.size,)
+    unit = _table(_field(resistor, "unit", "resistor"), "resistor unit", size)
+    trim = _table(_field(resistor, "trim", "resistor"), "resistor trim", size)
+    if np.any(unit <= 0) or np.any(trim <= 0):
+        raise ModelError("a resistor value is not positive")
+
+    amplifier = _section(data, "amplifier")
+    amplifier_temperatures = _axis(_field(amplifier, "temperatures", "amplifier"), "amplifier temperatures")
+    offset = _table(_field(amplifier, "offset", "amplifier"), "amplifier offset", (amplifier_temperatures.size,))
+    gain_db = float(_table(_field(amplifier, "gain_db", "amplifier"), "amplifier gain"))
+
+    noise = None
+    if "noise" in data:
+        section = _section(data, "noise")
+        frequency = _axis(_field(section, "frequency", "noise"), "noise frequency")
+        size = (frequency.size,)
+        loop = _table(_field(section, "loop_real", "noise"), "loop", size) \
+            + 1j * _table(_field(section, "loop_imag", "noise"), "loop", size)
+        noise = NoiseLaw(frequency,
+                         _table(_field(section, "amplifier", "noise"), "amplifier noise", size),
+                         _table(_field(section, "q1", "noise"), "Q1 noise", size),
+                         _table(_field(section, "q2", "noise"), "Q2 noise", size),
+                         loop)
+
+    mismatch = None
+    if "mismatch" in data:
+        section = _section(data, "mismatch")
+        names = ("offset", "dvbe", "r1", "r2", "r3", "divider")
+        sigmas = {name: float(_table(_field(section, name, "mismatch"), f"sigma of {name}")) for name in names}
+        mismatch = Mismatch(int(_field(section, "samples", "mismatch")), str(_field(section, "source", "mismatch")),
+                            **sigmas)
+
+    return Parameters(corner=str(data.get("corner", "")),
+                      temperature=float(_table(_field(data, "temperature", "top"), "temperature")),
+                      pnp=PnpLaw(temperatures, log_currents, vbe),
+                      resistor=ResistorLaw(resistor_temperatures, unit, trim),
+                      amplifier=AmplifierLaw(amplifier_temperatures, offset, gain_db),
+                      noise=noise, mismatch=mismatch)
+
+
+def load(path):
+    """Parameters from a file; a missing or garbled file fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not a parameter file: {error}") from None
+    return parameters_from(data)
+
+
+# -----------------------------------------------------------------------------
+# Core solution
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Deviation:
+    """Mismatch of one die: offsets in volts, resistors as fractions."""
+    offset: float = 0.0       # amplifier, in series with INP
+    dvbe: float = 0.0         # Q1 against the Q2 units, in series with Q1's emitter
+    r1: float = 0.0
+    r2: float = 0.0
+    r3: float = 0.0
+    divider: float = 0.0      # Rb against Ra
+
+
+NOMINAL = Deviation()
+
+
+@dataclass(frozen=True)
+class Point:
+    temperature: float
+    i1: float
+    i2: float
+    a: float
+    b: float
+    vbg: float
+    vref: float
+    r1: float
+    r2: float
+    r3: float
+
+
+@dataclass(frozen=True)
+class Core:
+    """The core's resistors at one temperature."""
+    r1: float
+    r2: float
+    r3: float
+    ra: float
+    rb: float
+
+
+def core_at(design, laws, celsius, deviation=NOMINAL):
+    unit, trim = laws.resistor(celsius)
+    return Core(r1=(design.r1_units * unit + design.r1_trims * trim) * (1 + deviation.r1),
+                r2=(design.r2_units * unit + design.r2_trims * trim) * (1 + deviation.r2),
+                r3=design.r3_units * unit * (1 + deviation.r3),
+                ra=design.top_units * unit,
+                rb=design.bottom_units * unit * (1 + deviation.divider))
+
+
+def solve(design, laws, celsius, deviation=NOMINAL, offset=None):
+    """I1, I2 and VBG from the core's equations at one temperature."""
+    core = core_at(design, laws, celsius, deviation)
+    vos = (laws.amplifier(celsius) if offset is None else offset) + deviation.offset
+
+    unit_vbe = laws.pnp.at(celsius)
+
+    def vbe1(current):
+        return unit_vbe(current / design.q1_units) + deviation.dvbe
+
+    def vbe2(current):
+        return unit_vbe(current / design.q2_units)
+
+    def i1_of(i2):
+        return (i2 * core.r2 - vos) / core.r1
+
+    def balance(log_i2):
+        i2 = 10.0 ** log_i2
+        return vbe1(i1_of(i2)) - vbe2(i2) - i2 * core.r3 - vos
+
+    # Bracket the working point, scanning down from the highest current:
+    # there the balance is negative, and it turns positive below the working
+    # point. Further down, an offset larger than I2 R2 gives a second,
+    # false root where I1 vanishes.
+    high = laws.pnp.log_currents[-1] + math.log10(min(design.q1_units, design.q2_units)) - 0.01
+    floor = laws.pnp.log_currents[0] + math.log10(max(design.q1_units, design.q2_units))
+    high_value = _balance_or_none(balance, high)
+    while high_value is None and high > floor:
+        high -= 0.05
+        high_value = _balance_or_none(balance, high)
+    low, low_value = high, high_value
+    while low_value is not None and low_value < 0 and low > floor:
+        high = low
+        low -= 0.05
+        low_value = _balance_or_none(balance, low)
+    if high_value is None or high_value >= 0 or low_value is None or low_value < 0:
+        raise ModelError(f"the core has no working point at {celsius:g} C within the PNP run's currents")
+    for _ in range(60):
+        middle = (low + high) / 2
+        value = balance(middle)
+        if (value > 0) == (low_value > 0):
+            low, low_value = middle, value
+        else:
+            high = middle
+
+    i2 = 10.0 ** ((low + high) / 2)
+    i1 = i1_of(i2)
+    a = vbe1(i1)
+    b = vbe2(i2) + i2 * core.r3
+    vbg = b + i2 * core.r2
+    vref = vbg * core.rb / (core.ra + core.rb)
+    return Point(celsius, i1, i2, a, b, vbg, vref, core.r1, core.r2, core.r3)
+
+
+def _balance_or_none(balance, log_i2):
+    try:
+        return balance(log_i2)
+    except ModelError:
+        return None
+
+
+def tc_ppm(design, laws, temperatures, deviation=NOMINAL):
+    """Box-method coefficient of the model's VREF, and the curve."""
+    vref = [solve(design, laws, celsius, deviation).vref for celsius in temperatures]
+    return measure.box_tc_ppm(temperatures, vref), np.array(vref)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch
+# -----------------------------------------------------------------------------
+CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "divider")
+
+
+@dataclass(frozen=True)
+class Budget:
+    sensitivity: dict         # volts of VREF per unit of each deviation
+    sigma: dict               # volts of VREF from each contributor
+
+    @property
+    def total(self):
+        return math.sqrt(sum(value ** 2 for value in self.sigma.values()))
+
+
+def sensitivities(design, laws, celsius):
+    """dVREF/d(deviation), by central differences on the full solution."""
+    steps = {"offset": 1e-4, "dvbe": 1e-4, "r1": 1e-4, "r2": 1e-4, "r3": 1e-4, "divider": 1e-4}
+    result = {}
+    for name, step in steps.items():
+        high = solve(design, laws, celsius, replace(NOMINAL, **{name: step})).vref
+        low = solve(design, laws, celsius, replace(NOMINAL, **{name: -step})).vref
+        result[name] = (high - low) / (2 * step)
+    return result
+
+
+def budget(design, laws, celsius):
+    if laws.mismatch is None:
+        raise ModelError("the parameters hold no mismatch sigmas")
+    slopes = sensitivities(design, laws, celsius)
+    sigma = {name: abs(slopes[name]) * getattr(laws.mismatch, name) for name in CONTRIBUTORS}
+    return Budget(slopes, sigma)
+
+
+def sample(design, laws, celsius, count, seed=1):
+    """VREF of count dice drawn from the block sigmas, solved in full."""
+    if laws.mismatch is None:
+        raise ModelError("the parameters hold no mismatch sigmas")
+    generator = np.random.default_rng(seed)
+    draws = generator.standard_normal((count, len(CONTRIBUTORS)))
+    sigmas = np.array([getattr(laws.mismatch, name) for name in CONTRIBUTORS])
+    values = np.empty(count)
+    for index, row in enumerate(draws * sigmas):
+        values[index] = solve(design, laws, celsius, Deviation(*row)).vref
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Noise:
+    frequency: np.ndarray
+    density: dict = field(default_factory=dict)      # V/sqrt(Hz) at VREF, each contributor
+
+    @property
+    def total_density(self):
+        return np.sqrt(sum(values ** 2 for values in self.density.values()))
+
+    def rms(self, name=None, low=10.0, high=100e3):
+        values = self.total_density if name is None else self.density[name]
+        inside = (self.frequency >= low * (1 - 1e-9)) & (self.frequency <= high * (1 + 1e-9))
+        power = values[inside] ** 2
+        frequency = self.frequency[inside]
+        return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def noise(design, laws, celsius):
+    """Output noise by contributor, through the loop's own transfer.
+
+    Each source is referred to the amplifier's input (A - B at a fixed VBG),
+    and the loop gives VBG = H / (1 + H beta) times that sum.
+    """
+    if laws.noise is None:
+        raise ModelError("the parameters hold no noise densities")
+    point = solve(design, laws, celsius)
+    core = core_at(design, laws, celsius)
+    re1 = laws.pnp.resistance(point.i1 / design.q1_units, celsius) / design.q1_units
+    re2 = laws.pnp.resistance(point.i2 / design.q2_units, celsius) / design.q2_units
+    kt4 = 4 * BOLTZMANN * (celsius + KELVIN)
+
+    # Feedback factor and referred sources
+    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+    to_a = core.r1 / (core.r1 + re1)
+    to_b = core.r2 / (core.r2 + core.r3 + re2)
+    referred = {
+        "amplifier": laws.noise.amplifier,
+        "q1": laws.noise.q1 * to_a,
+        "q2": laws.noise.q2 * to_b,
+        "r1": math.sqrt(kt4 / core.r1) * (core.r1 * re1 / (core.r1 + re1)) * np.ones_like(laws.noise.frequency),
+        "r2": math.sqrt(kt4 / core.r2) * (core.r2 * (core.r3 + re2) / (core.r2 + core.r3 + re2))
+        * np.ones_like(laws.noise.frequency),
+        "r3": math.sqrt(kt4 * core.r3) * to_b * np.ones_like(laws.noise.frequency),
+    }
+    loop = laws.noise.loop
+    closed = np.abs(loop / (1 + loop * beta))
+    scale = core.rb / (core.ra + core.rb)
+    density = {name: values * closed * scale for name, values in referred.items()}
+    density["divider"] = math.sqrt(kt4 * core.ra * core.rb / (core.ra + core.rb)) * np.ones_like(closed)
+    return Noise(laws.noise.frequency, density), beta

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# model.py  model bench: block runs, error model, whole reference
+# -----------------------------------------------------------------------------
+"""Usage: python3 bench/model.py [SAMPLES]
+
+Run by signoff as the command of bench model, once a corner, in $SIGNOFF_DIR.
+It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
+their laws to model_parameters.json, solves the model, and compares its VREF
+with its own run of the whole reference.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ankor import model  # noqa: E402
+
+# Box-method grid of top_tc, and the amplifier's coarser one
+GRID = np.arange(-40.0, 125.1, 5.0)
+AMPLIFIER_GRID = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
+LOG_CURRENTS = np.round(np.arange(-8.0, -4.3 + 1e-9, 0.05), 4)
+SAMPLES = 30
+
+# Working state: the start-up off, VBG within 1 mV of the model's level
+STARTUP_OFF_V = 0.1
+LEVEL_ERROR_V = 1e-3
+
+
+class BenchError(RuntimeError):
+    """A block run failed or printed no figures."""
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+class Runner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; signoff runs this bench") from None
+
+    def deck(self, name, params, lines=(), header=None):
+        """Title, kit, cells and the body of bench/model_NAME.sp."""
+        params = {"vdd": self.vdd, "corner_temp": self.temperature, **params}
+        text = [f"model_{name}  model bench, corner {self.corner}",
+                header or self.header,
+                f".include {self.netlist}",
+                f".include {ROOT / 'bench/gate_load.sp'}"]
+        text += [f".param {key}={value:.12g}" for key, value in params.items()]
+        text += [f".csparam {key}={value:.12g}" for key, value in params.items()]
+        text += list(lines)
+        text += [(ROOT / f"bench/model_{name}.sp").read_text(), ".end", ""]
+        return "\n".join(text)
+
+    def run(self, name, text, tag=None):
+        tag = tag or name
+        deck = self.folder / f"{tag}.sp"
+        deck.write_text(text)
+        log = self.folder / f"{tag}.log"
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=600)
+        printed = log.read_text()
+        if result.returncode != 0 or re.search(r"(?mi)^\s*error", printed):
+            raise BenchError(f"ngspice failed on {deck.name}; see {log.name}")
+        return printed
+
+    def table(self, name, columns):
+        path = self.folder / name
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"cannot read {name}: {error}") from None
+        if data.shape[1] != columns:
+            raise BenchError(f"{name} has {data.shape[1]} columns, not {columns}")
+        return data
+
+    def points(self, printed, key, count):
+        found = [line.split()[1:] for line in printed.splitlines() if line.startswith(key + " ")]
+        rows = []
+        for fields in found:
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise BenchError(f"unreadable {key} line: {' '.join(fields)}") from None
+        if not rows or any(len(row) != count for row in rows):
+            raise BenchError(f"the run printed no complete {key} line")
+        return rows
+
+
+# -----------------------------------------------------------------------------
+# Block laws
+# -----------------------------------------------------------------------------
+def merge(grid, corner, celsius):
+    """Grid rows plus the corner's row, in rising temperature."""
+    temperatures = np.append(GRID, celsius)
+    rows = np.vstack([grid, corner])
+    order = np.argsort(temperatures, kind="stable")
+    temperatures, rows = temperatures[order], rows[order]
+    keep = np.append(np.diff(temperatures) > 1e-9, True)
+    return temperatures[keep], rows[keep]
+
+
+def pnp_law(runner):
+    runner.run("pnp", runner.deck("pnp", {}))
+    count = LOG_CURRENTS.size
+    grid = runner.table("pnp_grid.txt", 2)
+    corner = runner.table("pnp_corner.txt", 2)
+    if grid.shape[0] != GRID.size * count or corner.shape[0] != count:
+        raise BenchError("the PNP run's sweep has the wrong number of points")
+    if not np.allclose(grid[:count, 0], LOG_CURRENTS) or not np.allclose(corner[:, 0], LOG_CURRENTS):
+        raise BenchError("the PNP run's currents are not the model's grid")
+    temperatures, vbe = merge(grid[:, 1].reshape(GRID.size, count), corner[:, 1], runner.temperature)
+    return {"temperatures": temperatures.tolist(), "log10_currents": LOG_CURRENTS.tolist(), "vbe": vbe.tolist()}
+
+
+def pnp_noise(runner, i1, i2):
+    runner.run("pnp_noise", runner.deck("pnp_noise", {"i1": i1, "i2": i2}))
+    return runner.table("pnp_noise_q1.txt", 2), runner.table("pnp_noise_q2.txt", 2)
+
+
+def resistor_law(runner):
+    runner.run("res", runner.deck("res", {}))
+    grid = runner.table("res_grid.txt", 4)
+    corner = runner.table("res_corner.txt", 4)
+    temperatures, values = merge(grid[:, [1, 3]], corner[:, [1, 3]], runner.temperature)
+    return {"temperatures": temperatures.tolist(), "unit": values[:, 0].tolist(), "trim": values[:, 1].tolist()}
+
+
+def pwl(temperatures, values):
+    pairs = ", ".join(f"{t:g}, {v:.9g}" for t, v in zip(temperatures, values))
+    return f"pwl(temper, {pairs})"
+
+
+def amplifier_law(runner, levels, beta):
+    temperatures = sorted(set(AMPLIFIER_GRID + [runner.temperature]))
+    lines = [f"blevel_b level_b 0 v = {pwl(temperatures, [levels[t].b for t in temperatures])}",
+             f"blevel_vbg level_vbg 0 v = {pwl(temperatures, [levels[t].vbg for t in temperatures])}",
+             f"blevel_core level_core_ua 0 v = "
+             f"{pwl(temperatures, [1e6 * (levels[t].i1 + levels[t].i2) for t in temperatures])}"]
+    printed = runner.run("amp", runner.deck("amp", {"beta": beta}, lines))
+    rows = runner.points(printed, "amp_point", 4)
+    offsets = {}
+    for celsius, offset, vbg_error, start in rows:
+        if start > STARTUP_OFF_V or abs(vbg_error) > LEVEL_ERROR_V:
+            raise BenchError(f"the amplifier run has no working state at {celsius:g} C")
+        offsets[round(celsius, 6)] = offset
+    if len(offsets) != len(temperatures):
+        raise BenchError("the amplifier run missed a temperature")
+    loop = runner.table("amp_loop.txt", 4)
+    noise = runner.table("amp_noise.txt", 2)
+    gain_db = 20 * np.log10(abs(loop[0, 1] + 1j * loop[0, 3]))
+    keys = sorted(offsets)
+    return {"temperatures": keys, "offset": [offsets[key] for key in keys], "gain_db": float(gain_db)}, loop, noise
+
+
+def mismatch(runner, point, beta, count):
+    """Sigmas of the blocks from fixed-seed mismatch samples at the corner."""
+    header = runner.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    if ".param MC_MM_SWITCH=1" not in header:
+        raise BenchError("the kit header has no mismatch switch")
+    params = {"beta": beta, "core": point.i1 + point.i2, "i1": point.i1, "i2": point.i2,
+              "level_a": point.a, "level_b": point.b, "level_vbg": point.vbg,
+              "level_eb": point.b - point.i2 * point.r3}
+    rows = []
+    for seed in range(1, count + 1):
+        seeded = re.sub(r"seed=\d+", f"seed={seed}", header)
+        text = runner.deck("mismatch", params, [".param MC_MM_SWITCH=1"], header=seeded)
+        printed = runner.run("mismatch", text, tag=f"mismatch_{seed}")
+        row = runner.points(printed, "sample_point", 7)[0]
+        if row[6] > STARTUP_OFF_V:
+            raise BenchError(f"mismatch sample {seed} has no working state")
+        rows.append(row)
+    data = np.array(rows)
+    ratio = data[:, 5]
+    rb_over_ra = ratio / (1 - ratio)
+    sigma = {"offset": np.std(data[:, 0], ddof=1), "dvbe": np.std(data[:, 1], ddof=1),
+             "r1": np.std(data[:, 2], ddof=1) / np.mean(data[:, 2]),
+             "r2": np.std(data[:, 3], ddof=1) / np.mean(data[:, 3]),
+             "r3": np.std(data[:, 4], ddof=1) / np.mean(data[:, 4]),
+             "divider": np.std(rb_over_ra, ddof=1) / np.mean(rb_over_ra)}
+    return {"samples": count, "source": f"{count} fixed-seed mismatch samples of the blocks at this corner",
+            **{key: float(value) for key, value in sigma.items()}}
+
+
+def whole_reference(runner):
+    text = runner.deck("top", {}, top_cells())
+    printed = runner.run("top", text)
+    vout, start = runner.points(printed, "top_point", 2)[0]
+    if start > STARTUP_OFF_V or not 1.144 < vout < 1.256:
+        raise BenchError(f"the whole reference did not settle in its window ({vout:.4f} V)")
+    return vout
+
+
+def top_cells():
+    """The top wiring of ip/ankor.sp; the cells come from the netlist."""
+    text = (ROOT / "ip/ankor.sp").read_text()
+    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def main(argv):
+    samples = int(argv[0]) if argv else SAMPLES
+    runner = Runner()
+    design = model.design_of(ROOT)
+    celsius = runner.temperature
+
+    # Laws, then the levels with no offset
+    resistor = resistor_law(runner)
+    pnp = pnp_law(runner)
+    data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
+            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
+    first = model.parameters_from(data)
+    levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(AMPLIFIER_GRID + [celsius]))}
+    at_corner = levels[celsius]
+    core = model.core_at(design, first, celsius)
+    re1 = first.pnp.resistance(at_corner.i1 / design.q1_units, celsius) / design.q1_units
+    re2 = first.pnp.resistance(at_corner.i2 / design.q2_units, celsius) / design.q2_units
+    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+
+    # Amplifier, PNP noise at the solved currents, block mismatch
+    data["amplifier"], loop, amplifier_noise = amplifier_law(runner, levels, beta)
+    q1, q2 = pnp_noise(runner, at_corner.i1, at_corner.i2)
+    frequency = amplifier_noise[:, 0]
+    for name, table in (("loop", loop), ("Q1 noise", q1), ("Q2 noise", q2)):
+        if table.shape[0] != frequency.size or not np.allclose(table[:, 0], frequency):
+            raise BenchError(f"the {name} run's frequencies differ from the amplifier's")
+    data["noise"] = {"frequency": frequency.tolist(), "amplifier": amplifier_noise[:, 1].tolist(),
+                     "q1": q1[:, 1].tolist(), "q2": q2[:, 1].tolist(),
+                     "loop_real": loop[:, 1].tolist(), "loop_imag": loop[:, 3].tolist()}
+    if samples:
+        data["mismatch"] = mismatch(runner, at_corner, beta, samples)
+    path = runner.folder / "model_parameters.json"
+    path.write_text(json.dumps(data, indent=1))
+
+    # Model
+    laws = model.load(path)
+    point = model.solve(design, laws, celsius)
+    tc, _ = model.tc_ppm(design, laws, GRID)
+    print(f"vbg_model = {point.vbg:.6f}")
+    print(f"i1_ua = {point.i1 * 1e6:.4f}")
+    print(f"i2_ua = {point.i2 * 1e6:.4f}")
+    print(f"amp_offset_uv = {laws.amplifier(celsius) * 1e6:.3f}")
+    print(f"amp_gain_db = {laws.amplifier.gain_db:.2f}")
+    print(f"tc_model_ppm = {tc:.3f}")
+    if laws.mismatch is not None:
+        budget = model.budget(design, laws, celsius)
+        print(f"block_offset_sigma_mv = {laws.mismatch.offset * 1e3:.4f}")
+        print(f"block_dvbe_sigma_mv = {laws.mismatch.dvbe * 1e3:.4f}")
+        print(f"block_r3_sigma_pct = {laws.mismatch.r3 * 1e2:.4f}")
+        for name in model.CONTRIBUTORS:
+            print(f"sigma_{name}_mv = {budget.sigma[name] * 1e3:.4f}")
+        print(f"sigma_model_mv = {budget.total * 1e3:.4f}")
+    noise, _ = model.noise(design, laws, celsius)
+    for name in noise.density:
+        print(f"noise_{name}_uvrms = {noise.rms(name) * 1e6:.3f}")
+    print(f"noise_model_uvrms = {noise.rms() * 1e6:.3f}")
+
+    # Whole reference
+    vout = whole_reference(runner)
+    print(f"vout_top = {vout:.6f}")
+    print(f"vout_model = {point.vref:.6f}")
+    print(f"vout_err_mv = {(point.vref - vout) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, model.ModelError, subprocess.TimeoutExpired) as error:
+        raise SystemExit(f"model bench: {error}")

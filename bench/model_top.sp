@@ -1,0 +1,17 @@
+* -----------------------------------------------------------------------------
+* model_top.sp  whole reference as top_tran runs it
+* -----------------------------------------------------------------------------
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+
+xtop  vdd 0 vref ankor
+xload vref 0 gate_load
+
+.control
+set num_threads=1
+save v(vref) v(xtop.xloop.start)
+tran 50n 150u 0 200n uic
+meas tran vout avg v(vref) from=140u to=150u
+meas tran start_v find v(xtop.xloop.start) at=150u
+echo "top_point $&vout $&start_v"
+.endc

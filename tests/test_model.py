@@ -1,0 +1,202 @@
+# -----------------------------------------------------------------------------
+# test_model.py  error model against closed forms
+# -----------------------------------------------------------------------------
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ankor import model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Ideal parts
+UNIT = 10e3
+TRIM = 5e3
+SATURATION = 1e-17          # A at 27 C
+GAP = 1.12                  # V
+TEMPERATURES = np.sort(np.append(np.arange(-40.0, 125.1, 5.0), 27.0))
+LOG_CURRENTS = np.arange(-9.0, -3.0 + 1e-9, 0.05)
+DESIGN = model.Design(r1_units=19, r1_trims=1, r2_units=19, r2_trims=1, r3_units=2,
+                      top_units=1, bottom_units=36, q1_units=1, q2_units=8)
+
+
+def saturation(celsius):
+    kelvin = celsius + model.KELVIN
+    reference = 27 + model.KELVIN
+    return SATURATION * (kelvin / reference) ** 3 * math.exp(GAP / model.thermal_voltage(27)
+                                                             - GAP / model.thermal_voltage(celsius))
+
+
+def ideal_vbe(current, celsius):
+    return model.thermal_voltage(celsius) * math.log(current / saturation(celsius))
+
+
+def ideal_data(offset=0.0, noise=False):
+    vbe = [[ideal_vbe(10 ** exponent, celsius) for exponent in LOG_CURRENTS] for celsius in TEMPERATURES]
+    data = {"corner": "ideal", "temperature": 27.0,
+            "pnp": {"temperatures": TEMPERATURES.tolist(), "log10_currents": LOG_CURRENTS.tolist(), "vbe": vbe},
+            "resistor": {"temperatures": TEMPERATURES.tolist(), "unit": [UNIT] * TEMPERATURES.size,
+                         "trim": [TRIM] * TEMPERATURES.size},
+            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [offset, offset], "gain_db": 100.0}}
+    if noise:
+        frequency = [10.0, 100.0, 1e3, 1e4, 1e5]
+        data["noise"] = {"frequency": frequency, "amplifier": [100e-9] * 5, "q1": [0.0] * 5, "q2": [0.0] * 5,
+                         "loop_real": [1e9] * 5, "loop_imag": [0.0] * 5}
+    return data
+
+
+def closed_form(design, celsius=27.0):
+    """VBG of ideal exponential PNPs with no offset: I1 R1 = I2 R2 and dVBE = I2 R3."""
+    vt = model.thermal_voltage(celsius)
+    r1 = design.r1_units * UNIT + design.r1_trims * TRIM
+    r2 = design.r2_units * UNIT + design.r2_trims * TRIM
+    r3 = design.r3_units * UNIT
+    ratio = design.q2_units / design.q1_units
+    i2 = vt * math.log(ratio * r2 / r1) / r3
+    i1 = i2 * r2 / r1
+    vbg = ideal_vbe(i1 / design.q1_units, celsius) + i1 * r1
+    return vbg, i1, i2
+
+
+@pytest.fixture
+def ideal():
+    return model.parameters_from(ideal_data())
+
+
+# Core equations
+def test_ideal_core_matches_closed_form(ideal):
+    point = model.solve(DESIGN, ideal, 27.0)
+    vt = model.thermal_voltage(27.0)
+    r = 19 * UNIT + TRIM
+    current = vt * math.log(8) / (2 * UNIT)
+    expected = ideal_vbe(current, 27.0) + r / (2 * UNIT) * vt * math.log(8)
+    assert point.vbg == pytest.approx(expected, abs=2e-6)
+    assert point.i1 == pytest.approx(current, rel=1e-5)
+    assert point.i2 == pytest.approx(current, rel=1e-5)
+    assert point.vref == pytest.approx(expected * 36 / 37, abs=2e-6)
+
+
+def test_closed_form_holds_over_temperature(ideal):
+    for celsius in (-40.0, 27.0, 125.0):
+        assert model.solve(DESIGN, ideal, celsius).vbg == pytest.approx(closed_form(DESIGN, celsius)[0], abs=2e-6)
+
+
+def test_doubled_r3_moves_by_expected_amount(ideal):
+    doubled = replace(DESIGN, r3_units=4)
+    before = model.solve(DESIGN, ideal, 27.0).vbg
+    after = model.solve(doubled, ideal, 27.0).vbg
+    vt = model.thermal_voltage(27.0)
+    r = 19 * UNIT + TRIM
+    expected = -vt * math.log(2) - r / (4 * UNIT) * vt * math.log(8)
+    assert after - before == pytest.approx(expected, abs=4e-6)
+    assert after - before < -0.2
+
+
+def test_seven_units_move_by_expected_amount(ideal):
+    seven = replace(DESIGN, q2_units=7)
+    change = model.solve(seven, ideal, 27.0).vbg - model.solve(DESIGN, ideal, 27.0).vbg
+    assert change == pytest.approx(closed_form(seven)[0] - closed_form(DESIGN)[0], abs=4e-6)
+    assert change < -0.03
+
+
+def test_unequal_legs_in_both_orders(ideal):
+    longer_r2 = replace(DESIGN, r2_units=20)
+    longer_r1 = replace(DESIGN, r1_units=20)
+    first = model.solve(longer_r2, ideal, 27.0)
+    second = model.solve(longer_r1, ideal, 27.0)
+    assert first.vbg == pytest.approx(closed_form(longer_r2)[0], abs=2e-6)
+    assert second.vbg == pytest.approx(closed_form(longer_r1)[0], abs=2e-6)
+    assert first.i1 > first.i2 and second.i1 < second.i2
+    assert abs(first.vbg - second.vbg) > 0.01
+
+
+def test_swapped_emitter_ratio_has_no_working_point(ideal):
+    with pytest.raises(model.ModelError):
+        model.solve(replace(DESIGN, q1_units=8, q2_units=1), ideal, 27.0)
+
+
+def test_offset_enters_with_the_loop_gain(ideal):
+    """dVBG/dVOS = -(1 + re/R)(R + R3 + re)/R3 for ideal PNPs and equal legs."""
+    offset = 1e-4
+    base = model.solve(DESIGN, ideal, 27.0)
+    shifted = model.solve(DESIGN, model.parameters_from(ideal_data(offset=offset)), 27.0)
+    r, r3 = 19 * UNIT + TRIM, 2 * UNIT
+    re = model.thermal_voltage(27.0) / base.i1
+    slope = -(1 + re / r) * (r + r3 + re) / r3
+    assert shifted.a - shifted.b == pytest.approx(offset, abs=1e-9)
+    assert (shifted.vbg - base.vbg) / offset == pytest.approx(slope, rel=5e-3)
+
+
+def test_real_design_counts():
+    design = model.design_of(ROOT)
+    assert (design.r1_units, design.r1_trims, design.r3_units) == (19, 1, 2)
+    assert (design.top_units, design.bottom_units) == (1, 36)
+    assert (design.q1_units, design.q2_units) == (1, 8)
+
+
+# Mismatch and noise
+def test_budget_adds_in_power(ideal):
+    sigmas = model.Mismatch(10, "test", offset=1e-3, dvbe=0.0, r1=0.0, r2=0.0, r3=0.0, divider=0.0)
+    laws = replace(ideal, mismatch=sigmas)
+    result = model.budget(DESIGN, laws, 27.0)
+    assert result.total == pytest.approx(abs(result.sensitivity["offset"]) * 1e-3)
+    assert result.sigma["r3"] == 0.0
+
+
+def test_samples_spread_as_the_budget(ideal):
+    sigmas = model.Mismatch(10, "test", offset=0.5e-3, dvbe=0.2e-3, r1=1e-3, r2=1e-3, r3=2e-3, divider=1e-3)
+    laws = replace(ideal, mismatch=sigmas)
+    values = model.sample(DESIGN, laws, 27.0, 2000, seed=3)
+    assert np.std(values, ddof=1) == pytest.approx(model.budget(DESIGN, laws, 27.0).total, rel=0.08)
+
+
+def test_amplifier_noise_through_the_loop():
+    laws = model.parameters_from(ideal_data(noise=True))
+    result, beta = model.noise(DESIGN, laws, 27.0)
+    point = model.solve(DESIGN, laws, 27.0)
+    vt = model.thermal_voltage(27.0)
+    re = vt / point.i1
+    r = 19 * UNIT + TRIM
+    expected_beta = (2 * UNIT + re) / (r + 2 * UNIT + re) - re / (r + re)
+    assert beta == pytest.approx(expected_beta, rel=2e-3)
+    assert result.density["amplifier"][0] == pytest.approx(100e-9 / expected_beta * 36 / 37, rel=3e-3)
+    flat = math.sqrt(sum(result.density[name][0] ** 2 for name in result.density))
+    assert result.rms() == pytest.approx(flat * math.sqrt(100e3 - 10), rel=1e-6)
+
+
+# Parameter files
+def test_missing_parameter_file_fails():
+    with pytest.raises(model.ModelError):
+        model.load(CASES / "no_such_parameters.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model.ModelError):
+        model.load(CASES / "model_garbled.json")
+
+
+def test_parameter_file_without_a_section_fails(tmp_path):
+    data = ideal_data()
+    del data["amplifier"]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+def test_parameter_table_of_wrong_shape_fails():
+    data = ideal_data()
+    data["pnp"]["vbe"] = data["pnp"]["vbe"][:-1]
+    with pytest.raises(model.ModelError):
+        model.parameters_from(data)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(ideal_data()))
+    assert model.solve(DESIGN, model.load(path), 27.0).vbg == pytest.approx(closed_form(DESIGN)[0], abs=2e-6)
