@@ -48,8 +48,9 @@ plots: layout
 	$(PYTHON_EXE) layout/plot.py $(CELLS)
 	$(PYTHON) bench/startup_plot.py ss_cold
 
-# Datasheet curves at tt, ss_cold and ff_hot, from fresh runs of the top benches
-datasheet: layout
+# Datasheet curves at tt, ss_cold and ff_hot, from fresh runs of the top
+# benches and the model, with the mismatch records beside them
+datasheet: layout mismatch model-sweep
 	$(PYTHON) bench/datasheet.py
 
 # Tests and sign-off

@@ -115,6 +115,9 @@ def main(argv):
              "   * - Transistors, top_mc", f"     - {transistors['samples']}", f"     - {transistors['mean']:.3f}",
              f"     - {transistors['sigma']:.3f}", f"     - {transistors['low']:.3f} to {transistors['high']:.3f}",
              f"     - `make mismatch`, {transistors['date']}, commit {transistors['commit']}", "",
+             f"The model's interval holds the scatter of the {draws} dice alone. Each block sigma from "
+             f"{laws.mismatch.samples} samples", f"carries its own scatter of about "
+             f"{100 * 1.96 / (2 * (laws.mismatch.samples - 1)) ** 0.5:.0f} % (95 %), which the interval leaves out.", "",
              "The contributors below are the block sigmas times the model's sensitivity of VREF.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Contributor", "     - Block sigma", "     - dVREF/d(deviation)", "     - Sigma of VREF (mV)"]
