@@ -260,6 +260,7 @@ def main(argv):
     print(f"tc_model_ppm = {tc:.3f}")
     if laws.mismatch is not None:
         budget = model.budget(design, laws, celsius)
+        print(f"Block sigmas from {laws.mismatch.source}")
         print(f"block_offset_sigma_mv = {laws.mismatch.offset * 1e3:.4f}")
         print(f"block_dvbe_sigma_mv = {laws.mismatch.dvbe * 1e3:.4f}")
         print(f"block_r3_sigma_pct = {laws.mismatch.r3 * 1e2:.4f}")

@@ -72,13 +72,15 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
        model that scales the current alone misses by about 6 mV.
      - medium
      - The model takes VBE(I, T) from a PNP run at the same corner.
-     - Row ``model`` (not built yet, listed as pending).
+     - Row ``model`` at every corner (bench ``model``); ff_hot solved with
+       the PNP law of tt in ``make model-sweep`` (section 2).
    * - DR-8
      - The PNPs' own 1/f noise adds about 100 uVrms.
      - medium
      - None within the current budget, because noise is a stretch row.
        Noise is printed by contributor.
-     - Row ``noise`` (top_noise at every corner).
+     - Row ``noise`` (top_noise at every corner); the model's noise by
+       contributor, PNPs included, printed by bench ``model``.
    * - DR-9
      - The temperature coefficient budget left out the resistor body's
        coefficient and VAR.
@@ -101,7 +103,9 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
      - The offset gain and corner terms were misstated.
      - low
      - Restated in the budgets.
-     - Goal ``corner_shift_mv`` and row ``model``.
+     - Goal ``corner_shift_mv`` and row ``model``; the model's offset
+       sensitivity of VREF (about -11.5 mV/mV at tt) in
+       ``doc/model_sweep.rst``.
    * - R-1
      - At fast process and -40 C a VBG-gated start-up pull-down can hand
        over at about 0.65 V, below VBE, so a die whose amplifier offset
@@ -238,6 +242,13 @@ schematic unless said otherwise. The table gives each run and what it showed.
        case.
      - Slowest 25.8 us (ss, 125 C, 2.7 V, -2.4 mV), against 34.7 us
        before.
+   * - DR-7
+     - ``make model-sweep`` on commit 9949ead: bench ``model`` at every
+       corner, then ff_hot solved again with the PNP law of the tt run, the
+       drawn core extracted.
+     - The model misses the transistors by 6.27 mV at ff_hot with the PNP
+       law of tt, against 0.009 mV with its own corner's law, so the
+       row ``model`` (3 mV) needs the PNP run at the same corner.
 
 3. Departures from the plan
 ===========================

@@ -15,7 +15,10 @@ tt) to VREF at 1.200 V. A constant-Vgs/R bias on res_xhigh_po feeds the
 amplifier, and a resistor-fed start-up wakes the bias and the core, holds
 the amplifier's mirror gate near its working level, and then turns itself
 off. The amplifier, the PNP array and the ratio resistors are drawn, and
-every whole-reference figure is simulated on their extracted netlists.
+every whole-reference figure is simulated on their extracted netlists. An
+error model of the core (`ankor/model.py`), built from block runs at the
+same corner, agrees with the transistors' VREF within 0.01 mV at every
+corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -61,15 +64,16 @@ The table lists each cell with its ports.
 ### 2.1 The specification's rows
 
 The table below holds the specification's rows from the CI run of commit
-3a7f005 (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25),
+9949ead (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25),
 read from that run's `build/signoff/ankor/spec/values.csv`. The three
 corner columns come from the extracted netlists of the drawn cells (amp,
-pnp_array, rnet) with the other cells as schematics. The last column is the
-worst corner with every cell as a schematic, from `signoff sim --schematic`
-on the same commit. The later commits change no cell, testbench deck or
-configuration. The schematic's mismatch spread is lower than the extracted
-core's at the same seeds, and the 300-sample record of section 2.3, on the
-extracted core, is the one to use.
+pnp_array, rnet) with the other cells as schematics. The model row compares
+the error model's VREF with its bench's own run of the whole reference. The
+last column is the worst corner with every cell as a schematic, from
+`signoff sim --schematic` on commit 3a7f005, whose cells and testbench
+figures are those of 9949ead. The schematic's mismatch spread is lower than
+the extracted core's at the same seeds, and the 300-sample record of
+section 2.3, on the extracted core, is the one to use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
@@ -86,13 +90,16 @@ extracted core, is the one to use.
 | Start-up and settling to 1 % (us) | at most 50 | 15.0 | 10.8 | 18.0 | 17.5 | met |
 | Supply current (uA) | at most 40 | 20.71 | | | 20.71 | met |
 | Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 191.4 | 173.8 | 220.7 | 222.9 | missed at ff_hot |
-| Model against transistors (mV) | at most 3 | | | | | not built |
+| Model VREF less the transistors' (mV) | at most 3 | -0.0009 | -0.0025 | 0.0093 | | met |
 | Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V (us) | at most 50 | 22.6 | 25.8 | 19.5 | 25.0 | met (worst of 8 each) |
 
-The run ended `SIGNOFF OPEN`. The model row has no bench yet and stands in
-`signoff/pending` with the model and its fault. The noise row is a stretch
-row, so its miss at ff_hot is printed and gates nothing. The amplifier
-dominates there (179.8 uVrms of 220.7).
+The run ended `SIGNOFF PASS`. The noise row is a stretch row, so its miss
+at ff_hot is printed and gates nothing. The amplifier dominates there
+(179.8 uVrms of 220.7). The planted faults were caught in the same run: the
+start-up's wake device on NB fails row `startup` at every corner (97 to
+150 us), and one Q2 emitter strapped to the base ring fails row `model` at
+every corner (27.0 to 46.3 mV), because the transistors' VREF falls while
+the model keeps the design's 1 to 8.
 
 ### 2.2 Drawn cells
 
@@ -122,6 +129,8 @@ The records below are kept in `doc/` with the run that made them.
 | Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | 15 crossings, every row and the 100 mV fold margin met; fold margin at least 134.5 mV, overshoot at most 3.1 % |
 | 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | VREF sigma 7.11 mV (95 %: 6.58 to 7.73), offset sigma 0.605 mV (95 %: 0.560 to 0.658) |
 | Slowest start-up with offset (`doc/startup_slowest.png`) | `make plots` | ss, 125 C, 2.7 V, -2.4 mV settles at 25.8 us |
+| Model sweep at tt (`doc/model_sweep.rst`) | `make model-sweep` | 10,000 dice from 300 block samples, VREF sigma 7.06 mV against 7.11 mV on transistors; with the PNP law of tt, ff_hot misses by 6.27 mV |
+| Datasheet curves (`doc/*.png`) | `make datasheet` | VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density |
 
 One aim of the design is not met. The slowest start-up with a 3-sigma
 offset takes 25.8 us (ss, 125 C, 2.7 V) against an aim of 25 us, and VBG
@@ -140,6 +149,8 @@ The commands below serve the project.
 | `make test` | runs the pytest cases, draws the layout, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes `doc/crossings.rst` |
 | `make mismatch` | runs 300 mismatch samples at tt and writes `doc/mismatch.rst` |
+| `make model-sweep` | runs the model bench at every corner and 300 block samples at tt, draws 10,000 dice through the model and writes `doc/model_sweep.rst` |
+| `make datasheet` | reruns the two records above and the top benches, and draws the datasheet's curves into `doc/` |
 | `make plots` | writes the layout pictures and the slowest start-up waveform into `doc/` |
 | `make gmid` | sweeps the gm/ID tables in `gmid/` |
 
@@ -157,9 +168,9 @@ The folders hold the following.
 |---|---|
 | `ip/` | the cells and the top level |
 | `layout/` | one Magic script for each drawn cell, and the picture script |
-| `bench/` | ngspice testbenches, the crossing, mismatch and start-up record scripts |
-| `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts |
+| `bench/` | ngspice testbenches, the model bench and its block decks, the record and datasheet scripts |
+| `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts, the error model |
 | `gmid/` | gm/ID tables of the 5 V devices and their sweep |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review findings, design failures, records and pictures |
+| `doc/` | the datasheet, design review findings, design failures, records and pictures |
