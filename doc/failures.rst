@@ -197,7 +197,7 @@ start-up is on.
 The first solver bracketed I2 between the ends of the PNP law's current range.
 With an amplifier offset larger than I2 R2 at the low end, I1 falls to zero
 there and the balance of the equations turns negative again, so the bracket
-held two roots, or none that it could see. A test drawing 2000 dice with
-1.5 mV offsets failed on it. The solver now scans down from the highest
+held two roots, or none that it could see. A test drawing 2000 dice with a
+0.5 mV offset sigma failed on a die with 1.56 mV. The solver now scans down from the highest
 current, where the balance is negative, to the first positive value, which
 brackets the working point alone.
