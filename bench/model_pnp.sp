@@ -1,8 +1,8 @@
 * -----------------------------------------------------------------------------
 * model_pnp.sp  PNP unit law against current and temperature
 * -----------------------------------------------------------------------------
-* Law of Q1 alone, fed in log steps of emitter current; the Q2 units'
-* emitters sit on VSS, so only Q1 conducts
+* Law of Q1 alone, fed in log steps of emitter current. The Q2 units'
+* emitters sit on VSS, so only Q1 conducts.
 vlog  log_current 0 0
 blaw  0 ea_law i = pow(10, v(log_current))
 xlaw  ea_law 0 0 pnp_array
