@@ -169,6 +169,10 @@ class NoiseLaw:
     loop: np.ndarray          # amplifier and follower, VBG over (INP - INN)
 
 
+# Mismatch contributors, as named in Deviation and the parameter file
+CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "divider")
+
+
 @dataclass(frozen=True)
 class Mismatch:
     """Sigmas of the block samples: volts for offsets, fractions for resistors."""
@@ -243,8 +247,8 @@ def parameters_from(data):
     mismatch = None
     if "mismatch" in data:
         section = _section(data, "mismatch")
-        names = ("offset", "dvbe", "r1", "r2", "r3", "divider")
-        sigmas = {name: float(_table(_field(section, name, "mismatch"), f"sigma of {name}")) for name in names}
+        sigmas = {name: float(_table(_field(section, name, "mismatch"), f"sigma of {name}"))
+                  for name in CONTRIBUTORS}
         mismatch = Mismatch(int(_field(section, "samples", "mismatch")), str(_field(section, "source", "mismatch")),
                             **sigmas)
 
@@ -381,6 +385,15 @@ def _balance_or_none(balance, log_i2):
         return None
 
 
+def feedback(design, laws, point):
+    """Loop feedback factor beta = -d(A - B)/dVBG, and the emitter resistances of Q1 and Q2."""
+    core = core_at(design, laws, point.temperature)
+    re1 = laws.pnp.resistance(point.i1 / design.q1_units, point.temperature) / design.q1_units
+    re2 = laws.pnp.resistance(point.i2 / design.q2_units, point.temperature) / design.q2_units
+    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+    return beta, re1, re2
+
+
 def tc_ppm(design, laws, temperatures, deviation=NOMINAL):
     """Box-method coefficient of the model's VREF, and the curve."""
     vref = [solve(design, laws, celsius, deviation).vref for celsius in temperatures]
@@ -390,8 +403,6 @@ def tc_ppm(design, laws, temperatures, deviation=NOMINAL):
 # -----------------------------------------------------------------------------
 # Mismatch
 # -----------------------------------------------------------------------------
-CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "divider")
-
 
 @dataclass(frozen=True)
 class Budget:
@@ -405,9 +416,9 @@ class Budget:
 
 def sensitivities(design, laws, celsius):
     """dVREF/d(deviation), by central differences on the full solution."""
-    steps = {"offset": 1e-4, "dvbe": 1e-4, "r1": 1e-4, "r2": 1e-4, "r3": 1e-4, "divider": 1e-4}
+    step = 1e-4
     result = {}
-    for name, step in steps.items():
+    for name in CONTRIBUTORS:
         high = solve(design, laws, celsius, replace(NOMINAL, **{name: step})).vref
         low = solve(design, laws, celsius, replace(NOMINAL, **{name: -step})).vref
         result[name] = (high - low) / (2 * step)
@@ -463,14 +474,11 @@ def noise(design, laws, celsius):
     """
     if laws.noise is None:
         raise ModelError("the parameters hold no noise densities")
-    point = solve(design, laws, celsius)
     core = core_at(design, laws, celsius)
-    re1 = laws.pnp.resistance(point.i1 / design.q1_units, celsius) / design.q1_units
-    re2 = laws.pnp.resistance(point.i2 / design.q2_units, celsius) / design.q2_units
+    beta, re1, re2 = feedback(design, laws, solve(design, laws, celsius))
     kt4 = 4 * BOLTZMANN * (celsius + KELVIN)
 
-    # Feedback factor and referred sources
-    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+    # Referred sources
     to_a = core.r1 / (core.r1 + re1)
     to_b = core.r2 / (core.r2 + core.r3 + re2)
     referred = {

@@ -228,10 +228,7 @@ def main(argv):
     first = model.parameters_from(data)
     levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(AMPLIFIER_GRID + [celsius]))}
     at_corner = levels[celsius]
-    core = model.core_at(design, first, celsius)
-    re1 = first.pnp.resistance(at_corner.i1 / design.q1_units, celsius) / design.q1_units
-    re2 = first.pnp.resistance(at_corner.i2 / design.q2_units, celsius) / design.q2_units
-    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+    beta, _, _ = model.feedback(design, first, at_corner)
 
     # Amplifier, PNP noise at the solved currents, block mismatch
     data["amplifier"], loop, amplifier_noise = amplifier_law(runner, levels, beta)
