@@ -9,8 +9,8 @@ one resistor unit and the amplifier taken from block simulations:
     A    = VBE1(I1)                  Q1, one unit
     B    = VBE2(I2) + I2 R3          Q2, eight units in parallel
     A - B = VOS                      amplifier offset at the loop's levels
-    VBG  = A + I1 R1 = B + I2 R2
-    VREF = VBG Rb / (Ra + Rb)
+    VBG  = A + (I1 + A/Rp) R1 = B + (I2 + B/Rp) R2
+    VREF = VBG (Rbottom + (code + 64) Rfine) / Rstring
 """
 import importlib.util
 import json
@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, trim
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -46,18 +46,45 @@ class Design:
     r2_units: int
     r2_trims: int
     r3_units: int
-    top_units: int
-    bottom_units: int
+    rp_units: int
+    string_bottom_units: int
+    string_top_units: int
+    string_top_segments: int
     q1_units: int
     q2_units: int
+
+
+@dataclass(frozen=True)
+class Lengths:
+    """Lengths of the resistor pieces whose laws the model bench runs, um."""
+    unit: float
+    trim: float
+    scale: float
+    fine: float
+    segment: float
+
+
+def _resistors(root):
+    spec = importlib.util.spec_from_file_location("resistors", Path(root) / "ip/resistors.py")
+    resistors = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(resistors)
+    return resistors
+
+
+def lengths_of(root):
+    resistors = _resistors(root)
+    return Lengths(unit=resistors.UNIT_LENGTH, trim=resistors.TRIM_LENGTH, scale=resistors.SCALE_LENGTH,
+                   fine=resistors.FINE_LENGTH, segment=resistors.STRING_TOP_SEGMENT_LENGTH)
 
 
 def design_of(root):
     """Counts from ip/resistors.py and the PNP array's schematic."""
     root = Path(root)
-    spec = importlib.util.spec_from_file_location("resistors", root / "ip/resistors.py")
-    resistors = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(resistors)
+    resistors = _resistors(root)
+    main = resistors.rnet_row()
+    scale = resistors.scale_row()
+    if resistors.FINE_UNITS != trim.TAPS - 1:
+        raise ModelError(f"the string has {resistors.FINE_UNITS} fine units, not {trim.TAPS - 1}")
 
     emitters = {"EA": 0, "EB": 0}
     text = (root / "ip/pnp_array.sp").read_text()
@@ -67,11 +94,14 @@ def design_of(root):
             emitters[emitter] += 1
     if not all(emitters.values()):
         raise ModelError("the PNP array's schematic has no unit on EA or on EB")
+    if scale.count("pa") != scale.count("pb"):
+        raise ModelError("the two scale resistors have different unit counts")
 
-    return Design(r1_units=resistors.CORE_UNITS, r1_trims=1,
-                  r2_units=resistors.CORE_UNITS, r2_trims=1,
-                  r3_units=resistors.PTAT_UNITS,
-                  top_units=resistors.TOP_UNITS, bottom_units=resistors.BOTTOM_UNITS,
+    return Design(r1_units=main.count("r1"), r1_trims=main.count("r1trim"),
+                  r2_units=main.count("r2"), r2_trims=main.count("r2trim"),
+                  r3_units=main.count("r3"), rp_units=scale.count("pa"),
+                  string_bottom_units=resistors.STRING_BOTTOM_UNITS,
+                  string_top_units=resistors.STRING_TOP_UNITS, string_top_segments=1,
                   q1_units=emitters["EA"], q2_units=emitters["EB"])
 
 
@@ -135,17 +165,18 @@ class PnpLaw:
         return (vbe(current * (1 + step)) - vbe(current * (1 - step))) / (2 * step * current)
 
 
+RESISTOR_PIECES = ("unit", "trim", "scale", "fine", "segment")
+
+
 @dataclass(frozen=True)
 class ResistorLaw:
-    """One l=46 unit and one trim segment against temperature."""
+    """Each resistor piece against temperature: core unit, core trim, Rp unit, fine unit, string segment."""
     temperatures: np.ndarray
-    unit: np.ndarray
-    trim: np.ndarray
+    values: dict
 
     def __call__(self, celsius):
-        unit = float(_at_temperature(self.temperatures, self.unit, celsius, "the resistor run"))
-        trim = float(_at_temperature(self.temperatures, self.trim, celsius, "the resistor run"))
-        return unit, trim
+        return {name: float(_at_temperature(self.temperatures, self.values[name], celsius, "the resistor run"))
+                for name in RESISTOR_PIECES}
 
 
 @dataclass(frozen=True)
@@ -170,7 +201,7 @@ class NoiseLaw:
 
 
 # Mismatch contributors, as named in Deviation and the parameter file
-CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "divider")
+CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "rp", "string")
 
 
 @dataclass(frozen=True)
@@ -183,7 +214,8 @@ class Mismatch:
     r1: float
     r2: float
     r3: float
-    divider: float
+    rp: float
+    string: float
 
 
 @dataclass(frozen=True)
@@ -221,9 +253,9 @@ def parameters_from(data):
     resistor = _section(data, "resistor")
     resistor_temperatures = _axis(_field(resistor, "temperatures", "resistor"), "resistor temperatures")
     size = (resistor_temperatures.size,)
-    unit = _table(_field(resistor, "unit", "resistor"), "resistor unit", size)
-    trim = _table(_field(resistor, "trim", "resistor"), "resistor trim", size)
-    if np.any(unit <= 0) or np.any(trim <= 0):
+    pieces = {name: _table(_field(resistor, name, "resistor"), f"resistor {name}", size)
+              for name in RESISTOR_PIECES}
+    if any(np.any(values <= 0) for values in pieces.values()):
         raise ModelError("a resistor value is not positive")
 
     amplifier = _section(data, "amplifier")
@@ -255,7 +287,7 @@ def parameters_from(data):
     return Parameters(corner=str(data.get("corner", "")),
                       temperature=float(_table(_field(data, "temperature", "top"), "temperature")),
                       pnp=PnpLaw(temperatures, log_currents, vbe),
-                      resistor=ResistorLaw(resistor_temperatures, unit, trim),
+                      resistor=ResistorLaw(resistor_temperatures, pieces),
                       amplifier=AmplifierLaw(amplifier_temperatures, offset, gain_db),
                       noise=noise, mismatch=mismatch)
 
@@ -285,7 +317,8 @@ class Deviation:
     r1: float = 0.0
     r2: float = 0.0
     r3: float = 0.0
-    divider: float = 0.0      # Rb against Ra
+    rp: float = 0.0           # Rp from A against Rp from B
+    string: float = 0.0       # tap ratio of the untrimmed tap
 
 
 NOMINAL = Deviation()
@@ -303,29 +336,38 @@ class Point:
     r1: float
     r2: float
     r3: float
+    ratio: float              # VREF over VBG at the point's code
 
 
 @dataclass(frozen=True)
 class Core:
-    """The core's resistors at one temperature."""
+    """The core's resistors and the trim string at one temperature."""
     r1: float
     r2: float
     r3: float
-    ra: float
-    rb: float
+    rp_a: float
+    rp_b: float
+    string: trim.String
 
 
 def core_at(design, laws, celsius, deviation=NOMINAL):
-    unit, trim = laws.resistor(celsius)
-    return Core(r1=(design.r1_units * unit + design.r1_trims * trim) * (1 + deviation.r1),
-                r2=(design.r2_units * unit + design.r2_trims * trim) * (1 + deviation.r2),
+    piece = laws.resistor(celsius)
+    unit = piece["unit"]
+    rp = design.rp_units * piece["scale"] if design.rp_units else math.inf
+    string = trim.uniform(design.string_bottom_units * unit, piece["fine"],
+                          design.string_top_units * unit + design.string_top_segments * piece["segment"])
+    return Core(r1=(design.r1_units * unit + design.r1_trims * piece["trim"]) * (1 + deviation.r1),
+                r2=(design.r2_units * unit + design.r2_trims * piece["trim"]) * (1 + deviation.r2),
                 r3=design.r3_units * unit * (1 + deviation.r3),
-                ra=design.top_units * unit,
-                rb=design.bottom_units * unit * (1 + deviation.divider))
+                rp_a=rp * (1 + deviation.rp), rp_b=rp, string=string)
 
 
-def solve(design, laws, celsius, deviation=NOMINAL, offset=None):
-    """I1, I2 and VBG from the core's equations at one temperature."""
+def _parallel(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def solve(design, laws, celsius, deviation=NOMINAL, offset=None, code=0):
+    """I1, I2, VBG and VREF at one code from the core's equations at one temperature."""
     core = core_at(design, laws, celsius, deviation)
     vos = (laws.amplifier(celsius) if offset is None else offset) + deviation.offset
 
@@ -337,12 +379,16 @@ def solve(design, laws, celsius, deviation=NOMINAL, offset=None):
     def vbe2(current):
         return unit_vbe(current / design.q2_units)
 
-    def i1_of(i2):
-        return (i2 * core.r2 - vos) / core.r1
+    def levels(i2):
+        b = vbe2(i2) + i2 * core.r3
+        a = b + vos
+        vbg = b + (i2 + b / core.rp_b) * core.r2
+        i1 = (vbg - a) / core.r1 - a / core.rp_a
+        return i1, a, b, vbg
 
     def balance(log_i2):
-        i2 = 10.0 ** log_i2
-        return vbe1(i1_of(i2)) - vbe2(i2) - i2 * core.r3 - vos
+        i1, a, _, _ = levels(10.0 ** log_i2)
+        return vbe1(i1) - a
 
     # Bracket the working point, scanning down from the highest current:
     # there the balance is negative, and it turns positive below the working
@@ -370,12 +416,15 @@ def solve(design, laws, celsius, deviation=NOMINAL, offset=None):
             high = middle
 
     i2 = 10.0 ** ((low + high) / 2)
-    i1 = i1_of(i2)
-    a = vbe1(i1)
-    b = vbe2(i2) + i2 * core.r3
-    vbg = b + i2 * core.r2
-    vref = vbg * core.rb / (core.ra + core.rb)
-    return Point(celsius, i1, i2, a, b, vbg, vref, core.r1, core.r2, core.r3)
+    i1, a, b, vbg = levels(i2)
+    ratio = core.string.ratios()[trim.tap_of(code)] * (1 + deviation.string)
+    return Point(celsius, i1, i2, a, b, vbg, vbg * ratio, core.r1, core.r2, core.r3, ratio)
+
+
+def vref_codes(design, laws, celsius):
+    """VREF at every code, lowest first."""
+    point = solve(design, laws, celsius)
+    return point.vbg * core_at(design, laws, celsius).string.ratios()
 
 
 def _balance_or_none(balance, log_i2):
@@ -390,7 +439,9 @@ def feedback(design, laws, point):
     core = core_at(design, laws, point.temperature)
     re1 = laws.pnp.resistance(point.i1 / design.q1_units, point.temperature) / design.q1_units
     re2 = laws.pnp.resistance(point.i2 / design.q2_units, point.temperature) / design.q2_units
-    beta = (core.r3 + re2) / (core.r2 + core.r3 + re2) - re1 / (core.r1 + re1)
+    lower_a = _parallel(re1, core.rp_a)
+    lower_b = _parallel(core.r3 + re2, core.rp_b)
+    beta = lower_b / (core.r2 + lower_b) - lower_a / (core.r1 + lower_a)
     return beta, re1, re2
 
 
@@ -479,20 +530,25 @@ def noise(design, laws, celsius):
     kt4 = 4 * BOLTZMANN * (celsius + KELVIN)
 
     # Referred sources
-    to_a = core.r1 / (core.r1 + re1)
-    to_b = core.r2 / (core.r2 + core.r3 + re2)
+    node_a = _parallel(core.r1, re1, core.rp_a)
+    node_b = _parallel(core.r2, core.r3 + re2, core.rp_b)
+    upper_b = _parallel(core.r2, core.rp_b)
+    to_a = _parallel(core.r1, core.rp_a) / (_parallel(core.r1, core.rp_a) + re1)
+    to_b = upper_b / (upper_b + core.r3 + re2)
+    flat = np.ones_like(laws.noise.frequency)
     referred = {
         "amplifier": laws.noise.amplifier,
         "q1": laws.noise.q1 * to_a,
         "q2": laws.noise.q2 * to_b,
-        "r1": math.sqrt(kt4 / core.r1) * (core.r1 * re1 / (core.r1 + re1)) * np.ones_like(laws.noise.frequency),
-        "r2": math.sqrt(kt4 / core.r2) * (core.r2 * (core.r3 + re2) / (core.r2 + core.r3 + re2))
-        * np.ones_like(laws.noise.frequency),
-        "r3": math.sqrt(kt4 * core.r3) * to_b * np.ones_like(laws.noise.frequency),
+        "r1": math.sqrt(kt4 / core.r1) * node_a * flat,
+        "r2": math.sqrt(kt4 / core.r2) * node_b * flat,
+        "r3": math.sqrt(kt4 * core.r3) * to_b * flat,
+        "rp": math.hypot(math.sqrt(kt4 / core.rp_a) * node_a, math.sqrt(kt4 / core.rp_b) * node_b) * flat,
     }
     loop = laws.noise.loop
     closed = np.abs(loop / (1 + loop * beta))
-    scale = core.rb / (core.ra + core.rb)
-    density = {name: values * closed * scale for name, values in referred.items()}
-    density["divider"] = math.sqrt(kt4 * core.ra * core.rb / (core.ra + core.rb)) * np.ones_like(closed)
+    ratio = core.string.ratios()[trim.tap_of(0)]
+    density = {name: values * closed * ratio for name, values in referred.items()}
+    below = ratio * core.string.total
+    density["string"] = math.sqrt(kt4 * below * (core.string.total - below) / core.string.total) * flat
     return Noise(laws.noise.frequency, density), beta

@@ -4,18 +4,20 @@ amp_gain  amplifier DC gain in the reference loop
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include code_pins.sp
 
 * Reference with a signal source in series with the amplifier's inverting
 * input, wrapped so that the bench reaches its inner nets. The loop stays
 * closed, and the gain is read across the amplifier's own input and output.
-.subckt ankor_gain VDD VSS VREF
-xloop   VDD VSS VREF VG VG INN B ankor_loop
+.subckt ankor_gain VDD VSS VREF VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+xloop   VDD VSS VREF VG VG INN B VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ankor_loop
 vsignal INN B dc 0 ac 1
 .ends ankor_gain
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-xtop  vdd 0 vref ankor_gain
+xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor_gain
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
 * The operating point comes from a 150 us power-up transient from zero

@@ -20,7 +20,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import model  # noqa: E402
+from ankor import model, trim  # noqa: E402
 
 # Box-method grid of top_tc, and the amplifier's coarser one
 GRID = np.arange(-40.0, 125.1, 5.0)
@@ -49,20 +49,22 @@ class Runner:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.temperature = float(os.environ["SIGNOFF_TEMP"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddl = float(os.environ["SIGNOFF_VDDL"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; signoff runs this bench") from None
 
-    def deck(self, name, params, lines=(), header=None):
-        """Title, kit, cells and the body of bench/model_NAME.sp."""
-        params = {"vdd": self.vdd, "corner_temp": self.temperature, **params}
+    def deck(self, name, params, lines=(), header=None, body=None):
+        """Title, kit, cells and the body of bench/model_NAME.sp, or of another deck."""
+        params = {"vdd": self.vdd, "vddl": self.vddl, "corner_temp": self.temperature, **params}
         text = [f"model_{name}  model bench, corner {self.corner}",
                 header or self.header,
                 f".include {self.netlist}",
-                f".include {ROOT / 'bench/gate_load.sp'}"]
+                f".include {ROOT / 'bench/gate_load.sp'}",
+                f".include {ROOT / 'bench/code_pins.sp'}"]
         text += [f".param {key}={value:.12g}" for key, value in params.items()]
         text += [f".csparam {key}={value:.12g}" for key, value in params.items()]
         text += list(lines)
-        text += [(ROOT / f"bench/model_{name}.sp").read_text(), ".end", ""]
+        text += [body if body is not None else (ROOT / f"bench/model_{name}.sp").read_text(), ".end", ""]
         return "\n".join(text)
 
     def run(self, name, text, tag=None):
@@ -132,12 +134,24 @@ def pnp_noise(runner, i1, i2):
     return runner.table("pnp_noise_q1.txt", 2), runner.table("pnp_noise_q2.txt", 2)
 
 
-def resistor_law(runner):
-    runner.run("res", runner.deck("res", {}))
-    grid = runner.table("res_grid.txt", 4)
-    corner = runner.table("res_corner.txt", 4)
-    temperatures, values = merge(grid[:, [1, 3]], corner[:, [1, 3]], runner.temperature)
-    return {"temperatures": temperatures.tolist(), "unit": values[:, 0].tolist(), "trim": values[:, 1].tolist()}
+def resistor_law(runner, lengths):
+    params = {f"{name}_length": getattr(lengths, name) for name in model.RESISTOR_PIECES}
+    runner.run("res", runner.deck("res", params))
+    columns = 2 * len(model.RESISTOR_PIECES)
+    values = slice(1, columns, 2)
+    grid = runner.table("res_grid.txt", columns)
+    corner = runner.table("res_corner.txt", columns)
+    temperatures, values = merge(grid[:, values], corner[:, values], runner.temperature)
+    law = {"temperatures": temperatures.tolist()}
+    law.update({name: values[:, index].tolist() for index, name in enumerate(model.RESISTOR_PIECES)})
+    return law
+
+
+def string_instance(name, top, prefix, bottom="0"):
+    """One trim string from top to bottom, its taps named prefix0 to prefix127."""
+    taps = [f"{prefix}{index}" for index in range(trim.TAPS)]
+    rows = [f"{name} {top}"] + ["+ " + " ".join(taps[start:start + 16]) for start in range(0, trim.TAPS, 16)]
+    return rows + [f"+ {bottom} string"]
 
 
 def pwl(temperatures, values):
@@ -151,6 +165,7 @@ def amplifier_law(runner, levels, beta):
              f"blevel_vbg level_vbg 0 v = {pwl(temperatures, [levels[t].vbg for t in temperatures])}",
              f"blevel_core level_core_ua 0 v = "
              f"{pwl(temperatures, [1e6 * (levels[t].i1 + levels[t].i2) for t in temperatures])}"]
+    lines += string_instance("xstring", "vbg", "t")
     printed = runner.run("amp", runner.deck("amp", {"beta": beta}, lines))
     rows = runner.points(printed, "amp_point", 4)
     offsets = {}
@@ -175,23 +190,25 @@ def mismatch(runner, point, beta, count):
     params = {"beta": beta, "core": point.i1 + point.i2, "i1": point.i1, "i2": point.i2,
               "level_a": point.a, "level_b": point.b, "level_vbg": point.vbg,
               "level_eb": point.b - point.i2 * point.r3}
+    lines = [".param MC_MM_SWITCH=1", *string_instance("xstring", "vbg", "t"),
+             *string_instance("xratio", "d_vbg", "d_t")]
     rows = []
     for seed in range(1, count + 1):
         seeded = re.sub(r"seed=\d+", f"seed={seed}", header)
-        text = runner.deck("mismatch", params, [".param MC_MM_SWITCH=1"], header=seeded)
+        text = runner.deck("mismatch", params, lines, header=seeded)
         printed = runner.run("mismatch", text, tag=f"mismatch_{seed}")
-        row = runner.points(printed, "sample_point", 7)[0]
-        if row[6] > STARTUP_OFF_V:
+        row = runner.points(printed, "sample_point", 8)[0]
+        if row[7] > STARTUP_OFF_V:
             raise BenchError(f"mismatch sample {seed} has no working state")
         rows.append(row)
     data = np.array(rows)
-    ratio = data[:, 5]
-    rb_over_ra = ratio / (1 - ratio)
+
+    def relative(column):
+        return np.std(column, ddof=1) / np.mean(column)
+
     sigma = {"offset": np.std(data[:, 0], ddof=1), "dvbe": np.std(data[:, 1], ddof=1),
-             "r1": np.std(data[:, 2], ddof=1) / np.mean(data[:, 2]),
-             "r2": np.std(data[:, 3], ddof=1) / np.mean(data[:, 3]),
-             "r3": np.std(data[:, 4], ddof=1) / np.mean(data[:, 4]),
-             "divider": np.std(rb_over_ra, ddof=1) / np.mean(rb_over_ra)}
+             "r1": relative(data[:, 2]), "r2": relative(data[:, 3]), "r3": relative(data[:, 4]),
+             "rp": relative(data[:, 5]), "string": relative(data[:, 6])}
     return {"samples": count, "source": f"{count} fixed-seed mismatch samples of the blocks at this corner",
             **{key: float(value) for key, value in sigma.items()}}
 
@@ -203,6 +220,18 @@ def whole_reference(runner):
     if start > STARTUP_OFF_V or not 1.144 < vout < 1.256:
         raise BenchError(f"the whole reference did not settle in its window ({vout:.4f} V)")
     return vout
+
+
+def code_sweep(runner):
+    """VREF of the whole reference at every code, driven through its pins."""
+    text = (ROOT / "bench/top_codes.sp").read_text().splitlines()[1:]
+    body = "\n".join(line for line in text if not line.lower().startswith(".include"))
+    printed = runner.run("codes", runner.deck("codes", {}, top_cells(), body=body))
+    rows = runner.points(printed, "code_point", 2)
+    try:
+        return trim.sweep([row[0] for row in rows], [row[1] for row in rows])
+    except trim.TrimError as error:
+        raise BenchError(f"the code sweep: {error}") from None
 
 
 def top_cells():
@@ -221,7 +250,7 @@ def main(argv):
     celsius = runner.temperature
 
     # Laws, then the levels with no offset
-    resistor = resistor_law(runner)
+    resistor = resistor_law(runner, model.lengths_of(ROOT))
     pnp = pnp_law(runner)
     data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
             "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
@@ -248,6 +277,7 @@ def main(argv):
     # Model
     laws = model.load(path)
     point = model.solve(design, laws, celsius)
+    codes = model.vref_codes(design, laws, celsius)
     tc, _ = model.tc_ppm(design, laws, GRID)
     print(f"vbg_model = {point.vbg:.6f}")
     print(f"i1_ua = {point.i1 * 1e6:.4f}")
@@ -269,15 +299,22 @@ def main(argv):
         print(f"noise_{name}_uvrms = {noise.rms(name) * 1e6:.3f}")
     print(f"noise_model_uvrms = {noise.rms() * 1e6:.3f}")
 
-    # Whole reference
+    # Whole reference, untrimmed and at every code
     vout = whole_reference(runner)
     print(f"vout_top = {vout:.6f}")
     print(f"vout_model = {point.vref:.6f}")
     print(f"vout_err_mv = {(point.vref - vout) * 1e3:.4f}")
+    measured = code_sweep(runner)
+    if measured.codes.size != trim.TAPS:
+        raise BenchError(f"the code sweep gave {measured.codes.size} codes, not {trim.TAPS}")
+    distance = np.abs(codes - measured.volts)
+    worst = int(measured.codes[int(np.argmax(distance))])
+    print(f"trim_model_worst_code = {worst}")
+    print(f"trim_model_err_mv = {distance.max() * 1e3:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, model.ModelError, subprocess.TimeoutExpired) as error:
+    except (BenchError, model.ModelError, trim.TrimError, subprocess.TimeoutExpired) as error:
         raise SystemExit(f"model bench: {error}")

@@ -9,8 +9,7 @@ xbias     vdd 0 pb pc nb nc              bias
 xstartup  vdd 0 pb vg nb vbg start       startup
 xamp      vdd 0 inp inn vg pb pc nb nc start amp
 xfollower vdd vg vbg 0                   follower
-xdivider  vbg vref 0                     divider
-xload     vref 0                         gate_load
+xload     t64 0                          gate_load
 
 * Core stand-in
 * The core's current and levels follow temperature as the model solved them

@@ -4,7 +4,8 @@
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
-xtop  vdd 0 vref ankor
+xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
 .control

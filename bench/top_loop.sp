@@ -4,19 +4,21 @@ top_loop  loop gain by Tian's method at the follower gate
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include code_pins.sp
 .param run=0
 
 * Reference with the loop probe between the amplifier output and the
 * follower gate, wrapped so that the bench reaches its inner nets
-.subckt ankor_probed VDD VSS VREF
-xloop  VDD VSS VREF OUT VG B B ankor_loop
+.subckt ankor_probed VDD VSS VREF VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+xloop  VDD VSS VREF OUT VG B B VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ankor_loop
 vprobe OUT VG dc 0 ac {1 - run}
 iprobe 0 OUT dc 0 ac {run}
 .ends ankor_probed
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-xtop  vdd 0 vref ankor_probed
+xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor_probed
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
 * The operating point comes from a 150 us power-up transient from zero

@@ -4,10 +4,12 @@ top_noise  output noise, 10 Hz to 100 kHz
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include code_pins.sp
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
-xtop  vdd 0 vref ankor
+xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
 * The operating point comes from a 150 us power-up transient from zero

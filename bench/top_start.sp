@@ -4,6 +4,7 @@ top_start  start-up with an amplifier input offset
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include code_pins.sp
 
 .param vos=0
 
@@ -12,7 +13,8 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
 * Reference with an input offset in series with the inverting input
-xtop  vdd 0 vref vg vg inn b ankor_loop
+xtop  vdd 0 vref vg vg inn b vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor_loop
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 voffset b inn dc {vos}
 xload vref 0 gate_load
 

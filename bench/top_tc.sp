@@ -4,12 +4,14 @@ top_tc  output against temperature, -40 to 125 C
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
 .include gate_load.sp
+.include code_pins.sp
 
 * Supply, 10 us ramp through 1 Ohm
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
-xtop  vdd 0 vref ankor
+xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
 .control

@@ -13,20 +13,26 @@ HERE = Path(__file__).resolve().parent
 DEVICE = "sky130_fd_pr__res_high_po_1p41"
 RULE = "* " + "-" * 75
 
-# unit and trim segment (um)
+# unit and trim segments (um)
 UNIT_LENGTH = 46
-TRIM_LENGTH = 20
+TRIM_LENGTH = 9.85
 
 # unit counts
-CORE_UNITS = 19
+CORE_UNITS = 20
 PTAT_UNITS = 2
 CORE_DUMMIES = 2
 TOP_UNITS = 1
-BOTTOM_UNITS = 36
+BOTTOM_UNITS = 12
+
+# scale resistors Rp, one from A and one from B to VSS
+SCALE_DEVICE = "sky130_fd_pr__res_high_po_0p35"
+SCALE_LENGTH = 210
+SCALE_UNITS = 20
+SCALE_DUMMIES = 2
 
 
-def line(name, first, second, length):
-    return f"{name:<8} {first:<6} {second:<6} VSS {DEVICE} l={length}"
+def line(name, first, second, length, device=DEVICE):
+    return f"{name:<10} {first:<6} {second:<6} VSS {device} l={length:g}"
 
 
 def chain(pieces, top, bottom, prefix):
@@ -36,47 +42,72 @@ def chain(pieces, top, bottom, prefix):
 
 
 def rnet_row():
-    """R1 and R2 alternate on each half, R3 sits at the centre between the trim segments."""
+    """Equal units in one run, R3 at its centre; each trim split between the two ends."""
     left = [("r1" if index % 2 == 0 else "r2") for index in range(CORE_UNITS)]
-    right = [("r2" if name == "r1" else "r1") for name in reversed(left)]
+    right = list(reversed(left))
     dummies = ["dummy"] * CORE_DUMMIES
-    return dummies + left + ["r2trim"] + ["r3"] * PTAT_UNITS + ["r1trim"] + right + dummies
+    units = dummies + left + ["r3"] * PTAT_UNITS + right + dummies
+    return ["trimdummy", "r1trim", "r2trim"] + units + ["r2trim", "r1trim", "trimdummy"]
+
+
+def scale_row():
+    """Rp of A and of B interleaved ABBA, dummies at both ends."""
+    pattern = ["pa", "pb", "pb", "pa"]
+    units = [pattern[index % 4] for index in range(2 * SCALE_UNITS)]
+    dummies = ["scaledummy"] * SCALE_DUMMIES
+    return dummies + units + dummies
+
+
+def named(row):
+    counts = {}
+    result = []
+    for role in row:
+        counts[role] = counts.get(role, 0) + 1
+        result.append((role, f"x{role}_{counts[role]}"))
+    return result
 
 
 def rnet():
-    row = rnet_row()
-    counts = {}
-    named = []
-    for role in row:
-        counts[role] = counts.get(role, 0) + 1
-        named.append((role, f"x{role}_{counts[role]}" if "trim" not in role else f"x{role}"))
+    main = named(rnet_row())
+    scale = named(scale_row())
 
     def pieces(resistor):
-        return [name for role, name in named if role in (resistor, resistor + "trim")]
+        return [name for role, name in main if role in (resistor, resistor + "trim")]
 
     links = {}
     links.update(chain(pieces("r1"), "VBG", "A", "n1_"))
     links.update(chain(pieces("r2"), "VBG", "B", "n2_"))
     links.update(chain(pieces("r3"), "B", "EB", "n3_"))
+    links.update(chain([name for role, name in scale if role == "pa"], "A", "VSS", "npa_"))
+    links.update(chain([name for role, name in scale if role == "pb"], "B", "VSS", "npb_"))
 
     text = [
         RULE,
-        "* rnet.sp  Kuijk core resistors R1, R2 and R3",
+        "* rnet.sp  Kuijk core resistors R1, R2, R3 and the scale pair Rp",
         RULE,
         "* Written by resistors.py, which holds the counts and the row order.",
         ".subckt rnet VBG A B EB VSS",
         "",
-        f"* Unit l={UNIT_LENGTH} (10.87 kOhm at 27 C)",
-        f"* R1 and R2 are {CORE_UNITS} units and one l={TRIM_LENGTH} trim segment each, R3 is {PTAT_UNITS} units.",
-        "* The trim sets K = R1/R3 = 9.725 at 27 C, the flattest VREF over temperature.",
-        "* Row order left to right",
+        f"* Unit l={UNIT_LENGTH} (10.86 kOhm at 27 C)",
+        f"* R1 and R2 are {CORE_UNITS} units and two l={TRIM_LENGTH:g} trim segments each, R3 is {PTAT_UNITS} units.",
+        "* The trims set R1/R3 for the flattest VREF over temperature.",
+        "* Main row, left to right",
     ]
-    for role, name in named:
-        if role == "dummy":
-            text.append(line(name, "VSS", "VSS", UNIT_LENGTH))
-        else:
-            first, second = links[name]
-            text.append(line(name, first, second, TRIM_LENGTH if "trim" in role else UNIT_LENGTH))
+    for role, name in main:
+        length = TRIM_LENGTH if "trim" in role else UNIT_LENGTH
+        first, second = ("VSS", "VSS") if "dummy" in role else links[name]
+        text.append(line(name, first, second, length))
+    text += [
+        "",
+        f"* Rp from A and from B to VSS, {SCALE_UNITS} units of l={SCALE_LENGTH:g} each.",
+        "* R1/Rp scales VBG to about 1.30 V, so the trim string can reach 1.200 V",
+        "* from any die in the untrimmed window. Rp is res_high_po like R1, because",
+        "* the ratio must not move with temperature.",
+        "* Scale row, left to right",
+    ]
+    for role, name in scale:
+        first, second = ("VSS", "VSS") if "dummy" in role else links[name]
+        text.append(line(name, first, second, SCALE_LENGTH, SCALE_DEVICE))
     text += ["", ".ends rnet"]
     return "\n".join(text) + "\n"
 

@@ -17,12 +17,18 @@ CASES = Path(__file__).resolve().parent / "cases"
 # Ideal parts
 UNIT = 10e3
 TRIM = 5e3
+SCALE = 200e3
+FINE = 500.0
+SEGMENT = 5e3
 SATURATION = 1e-17          # A at 27 C
 GAP = 1.12                  # V
 TEMPERATURES = np.sort(np.append(np.arange(-40.0, 125.1, 5.0), 27.0))
 LOG_CURRENTS = np.arange(-9.0, -3.0 + 1e-9, 0.05)
-DESIGN = model.Design(r1_units=19, r1_trims=1, r2_units=19, r2_trims=1, r3_units=2,
-                      top_units=1, bottom_units=36, q1_units=1, q2_units=8)
+DESIGN = model.Design(r1_units=19, r1_trims=1, r2_units=19, r2_trims=1, r3_units=2, rp_units=0,
+                      string_bottom_units=52, string_top_units=1, string_top_segments=1,
+                      q1_units=1, q2_units=8)
+SCALED = replace(DESIGN, rp_units=20)
+RATIO = (52 * UNIT + 64 * FINE) / (52 * UNIT + 127 * FINE + UNIT + SEGMENT)
 
 
 def saturation(celsius):
@@ -40,8 +46,9 @@ def ideal_data(offset=0.0, noise=False):
     vbe = [[ideal_vbe(10 ** exponent, celsius) for exponent in LOG_CURRENTS] for celsius in TEMPERATURES]
     data = {"corner": "ideal", "temperature": 27.0,
             "pnp": {"temperatures": TEMPERATURES.tolist(), "log10_currents": LOG_CURRENTS.tolist(), "vbe": vbe},
-            "resistor": {"temperatures": TEMPERATURES.tolist(), "unit": [UNIT] * TEMPERATURES.size,
-                         "trim": [TRIM] * TEMPERATURES.size},
+            "resistor": {"temperatures": TEMPERATURES.tolist(),
+                         **{name: [value] * TEMPERATURES.size for name, value in
+                            (("unit", UNIT), ("trim", TRIM), ("scale", SCALE), ("fine", FINE), ("segment", SEGMENT))}},
             "amplifier": {"temperatures": [-40.0, 125.0], "offset": [offset, offset], "gain_db": 100.0}}
     if noise:
         frequency = [10.0, 100.0, 1e3, 1e4, 1e5]
@@ -78,7 +85,30 @@ def test_ideal_core_matches_closed_form(ideal):
     assert point.vbg == pytest.approx(expected, abs=2e-6)
     assert point.i1 == pytest.approx(current, rel=1e-5)
     assert point.i2 == pytest.approx(current, rel=1e-5)
-    assert point.vref == pytest.approx(expected * 36 / 37, abs=2e-6)
+    assert point.vref == pytest.approx(expected * RATIO, abs=2e-6)
+
+
+def test_scale_resistors_lift_vbg_by_their_ratio(ideal):
+    """With Rp on A and B, I1 = I2 = VT ln 8 / R3 still, and VBG = A + (I1 + A/Rp) R1."""
+    point = model.solve(SCALED, ideal, 27.0)
+    vt = model.thermal_voltage(27.0)
+    r = 19 * UNIT + TRIM
+    current = vt * math.log(8) / (2 * UNIT)
+    a = ideal_vbe(current, 27.0)
+    assert point.i1 == pytest.approx(current, rel=1e-5)
+    assert point.vbg == pytest.approx(a + (current + a / (20 * SCALE)) * r, abs=2e-6)
+    assert point.vbg - model.solve(DESIGN, ideal, 27.0).vbg == pytest.approx(a * r / (20 * SCALE), abs=4e-6)
+
+
+def test_code_law_steps_by_one_fine_unit(ideal):
+    vrefs = model.vref_codes(SCALED, ideal, 27.0)
+    point = model.solve(SCALED, ideal, 27.0)
+    total = 52 * UNIT + 127 * FINE + UNIT + SEGMENT
+    assert vrefs.size == 128
+    assert np.allclose(np.diff(vrefs), point.vbg * FINE / total, rtol=1e-9)
+    assert vrefs[64] == pytest.approx(point.vref, abs=1e-12)
+    assert model.solve(SCALED, ideal, 27.0, code=-64).vref == pytest.approx(vrefs[0], abs=1e-12)
+    assert model.solve(SCALED, ideal, 27.0, code=63).vref == pytest.approx(vrefs[127], abs=1e-12)
 
 
 def test_closed_form_holds_over_temperature(ideal):
@@ -134,14 +164,15 @@ def test_offset_enters_with_the_loop_gain(ideal):
 
 def test_real_design_counts():
     design = model.design_of(ROOT)
-    assert (design.r1_units, design.r1_trims, design.r3_units) == (19, 1, 2)
-    assert (design.top_units, design.bottom_units) == (1, 36)
+    assert (design.r1_units, design.r1_trims, design.r3_units) == (20, 2, 2)
+    assert (design.r2_units, design.r2_trims, design.rp_units) == (20, 2, 20)
+    assert (design.string_bottom_units, design.string_top_units) == (52, 1)
     assert (design.q1_units, design.q2_units) == (1, 8)
 
 
 # Mismatch and noise
 def test_budget_adds_in_power(ideal):
-    sigmas = model.Mismatch(10, "test", offset=1e-3, dvbe=0.0, r1=0.0, r2=0.0, r3=0.0, divider=0.0)
+    sigmas = model.Mismatch(10, "test", offset=1e-3, dvbe=0.0, r1=0.0, r2=0.0, r3=0.0, rp=0.0, string=0.0)
     laws = replace(ideal, mismatch=sigmas)
     result = model.budget(DESIGN, laws, 27.0)
     assert result.total == pytest.approx(abs(result.sensitivity["offset"]) * 1e-3)
@@ -149,10 +180,11 @@ def test_budget_adds_in_power(ideal):
 
 
 def test_samples_spread_as_the_budget(ideal):
-    sigmas = model.Mismatch(10, "test", offset=0.5e-3, dvbe=0.2e-3, r1=1e-3, r2=1e-3, r3=2e-3, divider=1e-3)
+    sigmas = model.Mismatch(10, "test", offset=0.5e-3, dvbe=0.2e-3, r1=1e-3, r2=1e-3, r3=2e-3, rp=1e-3,
+                            string=1e-3)
     laws = replace(ideal, mismatch=sigmas)
-    values = model.sample(DESIGN, laws, 27.0, 2000, seed=3)
-    assert np.std(values, ddof=1) == pytest.approx(model.budget(DESIGN, laws, 27.0).total, rel=0.08)
+    values = model.sample(SCALED, laws, 27.0, 2000, seed=3)
+    assert np.std(values, ddof=1) == pytest.approx(model.budget(SCALED, laws, 27.0).total, rel=0.08)
 
 
 def test_amplifier_noise_through_the_loop():
@@ -164,7 +196,7 @@ def test_amplifier_noise_through_the_loop():
     r = 19 * UNIT + TRIM
     expected_beta = (2 * UNIT + re) / (r + 2 * UNIT + re) - re / (r + re)
     assert beta == pytest.approx(expected_beta, rel=2e-3)
-    assert result.density["amplifier"][0] == pytest.approx(100e-9 / expected_beta * 36 / 37, rel=3e-3)
+    assert result.density["amplifier"][0] == pytest.approx(100e-9 / expected_beta * RATIO, rel=3e-3)
     flat = math.sqrt(sum(result.density[name][0] ** 2 for name in result.density))
     assert result.rms() == pytest.approx(flat * math.sqrt(100e3 - 10), rel=1e-6)
 

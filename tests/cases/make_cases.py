@@ -12,6 +12,8 @@ tc_sweep.raw         the parabola as the top_tc bench writes it, start-up off
 tc_startup_on.raw    the same with the start-up still on at 125 C
 diode_temp.raw       written by ngspice itself from diode_temp.sp (run with --ngspice)
 model_garbled.json   a model parameter file cut short inside its PNP table
+trim_sweep.txt       code and VREF as the trim benches write them, codes falling
+trim_garbled.txt     the same with one line cut to a single field
 """
 import json
 import struct
@@ -61,6 +63,11 @@ def garbled_parameters():
     return text[: text.index("0.68")]
 
 
+def trim_sweep():
+    """VREF = 1.2 V + 1.09 mV a code, from code 63 down to -64."""
+    return "".join(f"{code:4d} {1.2 + 1.09e-3 * code:.9f}\n" for code in range(63, -65, -1))
+
+
 def main():
     whole = binary(TEMPERATURES)
     (HERE / "parabola_up.raw").write_bytes(whole)
@@ -70,6 +77,8 @@ def main():
     (HERE / "tc_sweep.raw").write_bytes(sweep(lambda temperature: 0.016))
     (HERE / "tc_startup_on.raw").write_bytes(sweep(lambda temperature: 0.016 if temperature < 125 else 0.4))
     (HERE / "model_garbled.json").write_text(garbled_parameters())
+    (HERE / "trim_sweep.txt").write_text(trim_sweep())
+    (HERE / "trim_garbled.txt").write_text(trim_sweep().replace("  20 1.221800000", "  20"))
     if "--ngspice" in sys.argv:
         subprocess.run(["ngspice", "-b", "diode_temp.sp"], cwd=HERE, check=True, capture_output=True)
 

@@ -1,0 +1,189 @@
+# -----------------------------------------------------------------------------
+# trim.py  trim code law and trim search
+# -----------------------------------------------------------------------------
+"""Code pins, the string's code-to-VREF law and the search for a trim code.
+
+The code is two's complement on TRIM0..TRIM6, so code 0 selects the
+untrimmed tap T64 and tap = code + 64. Tap k of the string sits at
+
+    VREF(k) = VBG (Rbottom + k Rfine) / (Rbottom + 127 Rfine + Rtop)
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BITS = 7
+TAPS = 1 << BITS
+LOWEST = -(TAPS // 2)
+HIGHEST = TAPS // 2 - 1
+
+
+class TrimError(ValueError):
+    """The input cannot give a code or a figure."""
+
+
+# -----------------------------------------------------------------------------
+# Codes and pins
+# -----------------------------------------------------------------------------
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise TrimError(f"a code must be a whole number, not {code!r}")
+    if not LOWEST <= code <= HIGHEST:
+        raise TrimError(f"code {code} lies outside {LOWEST} to {HIGHEST}")
+    return int(code)
+
+
+def tap_of(code):
+    return _code(code) - LOWEST
+
+
+def pin_levels(code):
+    """TRIM0..TRIM6 as 0 or 1, two's complement."""
+    word = _code(code) % TAPS
+    return [(word >> bit) & 1 for bit in range(BITS)]
+
+
+def codes():
+    return list(range(LOWEST, HIGHEST + 1))
+
+
+# -----------------------------------------------------------------------------
+# String law
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class String:
+    """Resistances of the string at one temperature, in ohms."""
+    bottom: float             # VSS to T0
+    fine: tuple               # T0 to T1, ..., T126 to T127
+    top: float                # T127 to VBG
+
+    def __post_init__(self):
+        values = [self.bottom, self.top, *self.fine]
+        if len(self.fine) != TAPS - 1:
+            raise TrimError(f"the string needs {TAPS - 1} fine units, not {len(self.fine)}")
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise TrimError("a resistance of the string is not a positive number")
+
+    @property
+    def total(self):
+        return self.bottom + sum(self.fine) + self.top
+
+    def ratios(self):
+        """Tap voltage over VBG, T0 to T127."""
+        below = self.bottom + np.concatenate(([0.0], np.cumsum(self.fine)))
+        return below / self.total
+
+    def vref(self, vbg, code):
+        return vbg * self.ratios()[tap_of(code)]
+
+
+def uniform(bottom, fine, top):
+    """A string of equal fine units."""
+    return String(bottom, (fine,) * (TAPS - 1), top)
+
+
+# -----------------------------------------------------------------------------
+# Measured sweeps
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sweep:
+    """VREF against code, held in rising code order."""
+    codes: np.ndarray
+    volts: np.ndarray
+
+    @property
+    def steps(self):
+        """Rise from each code to the next, in volts."""
+        if np.any(np.diff(self.codes) != 1):
+            raise TrimError("the sweep skips a code, so its steps are not defined")
+        return np.diff(self.volts)
+
+    def at(self, code):
+        found = np.nonzero(self.codes == _code(code))[0]
+        if found.size != 1:
+            raise TrimError(f"the sweep has no code {code}")
+        return float(self.volts[found[0]])
+
+
+def sweep(codes_in, volts_in):
+    """Codes and voltages in any order, as a Sweep in rising code order."""
+    try:
+        code_array = np.asarray(codes_in, dtype=float)
+        volts = np.asarray(volts_in, dtype=float)
+    except (TypeError, ValueError):
+        raise TrimError("a sweep holds something that is not a number") from None
+    if code_array.ndim != 1 or volts.ndim != 1 or code_array.size != volts.size or code_array.size < 2:
+        raise TrimError("a sweep needs two equal lists of at least two points")
+    if not np.all(np.isfinite(code_array)) or not np.all(np.isfinite(volts)):
+        raise TrimError("a sweep holds a value that is not finite")
+    if np.any(code_array != np.round(code_array)):
+        raise TrimError("a code of the sweep is not a whole number")
+    code_array = code_array.astype(int)
+    for code in code_array:
+        _code(int(code))
+    order = np.argsort(code_array, kind="stable")
+    code_array, volts = code_array[order], volts[order]
+    if np.any(np.diff(code_array) == 0):
+        raise TrimError("a code appears twice in the sweep")
+    return Sweep(code_array, volts)
+
+
+def read_sweep(path):
+    """A two-column table of code and VREF, as the benches write it."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise TrimError(f"{path.name} line {number} has {len(fields)} fields, not 2")
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError:
+            raise TrimError(f"{path.name} line {number} is not two numbers") from None
+    if not rows:
+        raise TrimError(f"{path.name} holds no points")
+    return sweep([row[0] for row in rows], [row[1] for row in rows])
+
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+def nearest_code(measured, target):
+    """The code whose VREF lies nearest the target.
+
+    VREF must rise with the code, because a tester searches a monotonic
+    trim; a sweep that falls anywhere is refused rather than searched.
+    """
+    if not math.isfinite(target):
+        raise TrimError("the trim target is not a number")
+    if np.any(np.diff(measured.volts) <= 0):
+        raise TrimError("VREF does not rise with the code")
+    distance = np.abs(measured.volts - target)
+    return int(measured.codes[int(np.argmin(distance))])
+
+
+def target_from_curve(temperatures, volts, nominal=1.2, at=27.0):
+    """Trim target at one temperature: nominal plus the curve's offset from the midpoint of its extremes."""
+    try:
+        temperatures = np.asarray(temperatures, dtype=float)
+        volts = np.asarray(volts, dtype=float)
+    except (TypeError, ValueError):
+        raise TrimError("a curve holds something that is not a number") from None
+    if temperatures.ndim != 1 or temperatures.size != volts.size or temperatures.size < 3:
+        raise TrimError("a curve needs two equal lists of at least three points")
+    if not np.all(np.isfinite(temperatures)) or not np.all(np.isfinite(volts)):
+        raise TrimError("a curve holds a value that is not finite")
+    order = np.argsort(temperatures)
+    temperatures, volts = temperatures[order], volts[order]
+    if not temperatures[0] <= at <= temperatures[-1]:
+        raise TrimError(f"the curve does not reach {at:g} C")
+    middle = (volts.max() + volts.min()) / 2
+    return nominal + float(np.interp(at, temperatures, volts)) - middle

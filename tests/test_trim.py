@@ -1,0 +1,145 @@
+# -----------------------------------------------------------------------------
+# test_trim.py  trim code law and search
+# -----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ankor import trim
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Ideal string, equal fine units
+BOTTOM = 565e3
+FINE = 545.0
+TOP = 15.9e3
+VBG = 1.3
+
+
+def ideal_vref(code):
+    total = BOTTOM + 127 * FINE + TOP
+    return VBG * (BOTTOM + (code + 64) * FINE) / total
+
+
+# Pins and taps
+def test_pins_are_twos_complement():
+    assert trim.pin_levels(0) == [0] * 7
+    assert trim.pin_levels(-1) == [1] * 7
+    assert trim.pin_levels(-64) == [0, 0, 0, 0, 0, 0, 1]
+    assert trim.pin_levels(63) == [1, 1, 1, 1, 1, 1, 0]
+    assert trim.pin_levels(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert trim.pin_levels(-6) == [0, 1, 0, 1, 1, 1, 1]
+
+
+def test_taps_run_from_lowest_code():
+    assert trim.tap_of(-64) == 0
+    assert trim.tap_of(0) == 64
+    assert trim.tap_of(63) == 127
+    assert trim.codes()[0] == -64 and trim.codes()[-1] == 63
+
+
+@pytest.mark.parametrize("code", [-65, 64, 1.5, True, "3"])
+def test_a_code_out_of_range_fails(code):
+    with pytest.raises(trim.TrimError):
+        trim.pin_levels(code)
+
+
+# String law
+def test_string_of_equal_units_matches_closed_form():
+    string = trim.uniform(BOTTOM, FINE, TOP)
+    for code in (-64, -20, 0, 1, 37, 63):
+        assert string.vref(VBG, code) == pytest.approx(ideal_vref(code), abs=1e-12)
+    step = string.vref(VBG, 1) - string.vref(VBG, 0)
+    assert step == pytest.approx(VBG * FINE / (BOTTOM + 127 * FINE + TOP), rel=1e-12)
+    assert 1.08e-3 < step < 1.10e-3
+
+
+def test_one_long_fine_unit_moves_only_the_taps_above_it():
+    fine = [FINE] * 127
+    fine[83] = 2 * FINE
+    string = trim.String(BOTTOM, tuple(fine), TOP)
+    ratios = string.ratios()
+    steps = np.diff(ratios)
+    assert steps[83] == pytest.approx(2 * steps[82], rel=1e-12)
+    assert steps[84] == pytest.approx(steps[82], rel=1e-12)
+
+
+def test_a_string_with_a_bad_unit_fails():
+    with pytest.raises(trim.TrimError):
+        trim.String(BOTTOM, (FINE,) * 126, TOP)
+    with pytest.raises(trim.TrimError):
+        trim.String(BOTTOM, (FINE,) * 126 + (float("nan"),), TOP)
+    with pytest.raises(trim.TrimError):
+        trim.uniform(-BOTTOM, FINE, TOP)
+
+
+# Sweeps and search
+def linear_sweep(order=1):
+    codes = trim.codes()[::order]
+    return trim.sweep(codes, [1.2 + 1.09e-3 * code for code in codes])
+
+
+def test_search_finds_the_nearest_code_in_both_orders():
+    for order in (1, -1):
+        measured = linear_sweep(order)
+        assert measured.codes[0] == -64
+        assert trim.nearest_code(measured, 1.2 + 1.09e-3 * 5.4) == 5
+        assert trim.nearest_code(measured, 1.2 + 1.09e-3 * 5.6) == 6
+        assert trim.nearest_code(measured, 1.2 - 1.09e-3 * 30.2) == -30
+
+
+def test_search_clamps_at_the_ends():
+    measured = linear_sweep()
+    assert trim.nearest_code(measured, 1.5) == 63
+    assert trim.nearest_code(measured, 1.0) == -64
+
+
+def test_search_refuses_a_sweep_that_falls():
+    codes = trim.codes()
+    volts = [1.2 + 1.09e-3 * code for code in codes]
+    volts[84], volts[85] = volts[85], volts[84]
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code(trim.sweep(codes, volts), 1.2)
+
+
+def test_steps_of_a_sweep():
+    steps = linear_sweep(-1).steps
+    assert steps.size == 127
+    assert np.allclose(steps, 1.09e-3)
+
+
+def test_sweep_with_a_repeated_code_fails():
+    with pytest.raises(trim.TrimError):
+        trim.sweep([0, 1, 1], [1.2, 1.201, 1.202])
+
+
+def test_table_reads_in_either_order():
+    measured = trim.read_sweep(CASES / "trim_sweep.txt")
+    assert measured.codes.size == 128
+    assert measured.at(0) == pytest.approx(1.2)
+    assert measured.at(20) == pytest.approx(1.2218)
+    assert trim.nearest_code(measured, 1.2034) == 3
+
+
+@pytest.mark.parametrize("name", ["trim_garbled.txt", "no_such_sweep.txt"])
+def test_a_garbled_or_missing_table_fails(name):
+    with pytest.raises(trim.TrimError):
+        trim.read_sweep(CASES / name)
+
+
+# Target
+def test_target_is_offset_from_the_midpoint_of_the_extremes():
+    temperatures = np.sort(np.append(np.arange(-40.0, 125.1, 5.0), 27.0))
+    volts = 1.2 - 1e-6 * (temperatures - 40.0) ** 2
+    middle = (1.2 + (1.2 - 1e-6 * 85.0 ** 2)) / 2
+    expected = 1.2 + (1.2 - 1e-6 * 13.0 ** 2) - middle
+    assert trim.target_from_curve(temperatures, volts) == pytest.approx(expected, abs=1e-12)
+    assert trim.target_from_curve(temperatures[::-1], volts[::-1]) == pytest.approx(expected, abs=1e-12)
+    assert expected - 1.2 == pytest.approx(3.44e-3, abs=1e-5)
+
+
+def test_target_needs_the_trim_temperature():
+    temperatures = np.arange(30.0, 125.1, 5.0)
+    with pytest.raises(trim.TrimError):
+        trim.target_from_curve(temperatures, 1.2 + 0 * temperatures)
