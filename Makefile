@@ -3,13 +3,13 @@
 # -----------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := top_tran top_tc top_mc top_psrr top_loop top_noise top_start
+BENCHES := top_tran top_tc top_mc top_psrr top_loop top_noise top_start top_codes
 CORNER  ?= tt
 CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep test pytest signoff clean
+.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep trim-target test pytest signoff clean
 
 all: characterise
 
@@ -32,6 +32,10 @@ mismatch: layout
 # Error model: 10,000 dice through the model from 300 block samples at tt
 model-sweep: layout
 	$(PYTHON) bench/model_sweep.py 10000 300
+
+# Trim target from the model's nominal tt curve, into ankor/trim_target.json
+trim-target: layout
+	$(PYTHON) bench/trim_target.py
 
 # Drawn core, GDS into build/gds
 # Magic exits 0 even when a script stops half way, so the GDS is checked.

@@ -3,17 +3,21 @@
 # -----------------------------------------------------------------------------
 """Usage: python3 -m ankor.post tc RAWFILE [VECTOR [SCALE]]
        python3 -m ankor.post noise RAWFILE
+       python3 -m ankor.post codes RAWFILE
 
 tc prints `tc_ppm = value` from the temperature sweep that top_tc writes, and
 refuses when any point is outside the working state.
 noise prints the integrated output noise and its share from each block,
 from the integrated noise plot (noise2) that a bench writes.
+codes prints VREF at the lowest, untrimmed and highest codes and the largest
+and smallest step, from a transient in which the code pins count through
+every code.
 """
 import os
 import sys
 from pathlib import Path
 
-from . import measure, rawfile
+from . import measure, rawfile, trim
 
 
 # Untrimmed window and the start-up's off level, for the working state
@@ -76,7 +80,36 @@ def noise(path):
     print(f"noise_sum_uvrms = {sum(volts ** 2 for volts in blocks.values()) ** 0.5 * 1e6:.3f}")
 
 
-COMMANDS = {"tc": tc, "noise": noise}
+def code_sweep(path):
+    """VREF at every code from a transient that writes v(vref), v(trim0) to v(trim6) and the start-up node."""
+    plot = rawfile.last_plot(path)
+    starts = [values for name, values in plot.vectors.items() if name.endswith(".start)")]
+    if len(starts) != 1:
+        raise measure.MeasureError("the sweep holds no single start-up node")
+    if starts[0].real[-1] > STARTUP_OFF_V:
+        raise measure.MeasureError("the start-up is still on at the sweep's end")
+    pins = [plot[f"v(trim{bit})"].real for bit in range(trim.BITS)]
+    try:
+        return trim.from_waveforms(plot["time"].real, plot["v(vref)"].real, pins)
+    except trim.TrimError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
+def codes(path):
+    measured = code_sweep(path)
+    if measured.codes.size != trim.TAPS:
+        raise measure.MeasureError(f"the sweep read {measured.codes.size} codes, not {trim.TAPS}")
+    steps = measured.steps * 1e3
+    print(f"trim_low_v = {measured.at(trim.LOWEST):.6f}")
+    print(f"trim_zero_v = {measured.at(0):.6f}")
+    print(f"trim_high_v = {measured.at(trim.HIGHEST):.6f}")
+    print(f"trim_step_mv = {steps.max():.5f}")
+    print(f"trim_step_mv = {steps.min():.5f}")
+    print(f"trim_step_max_code = {int(measured.codes[1 + int(steps.argmax())])}")
+    print(f"trim_step_min_code = {int(measured.codes[1 + int(steps.argmin())])}")
+
+
+COMMANDS = {"tc": tc, "noise": noise, "codes": codes}
 
 
 def main(argv):
@@ -87,7 +120,7 @@ def main(argv):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     try:
         COMMANDS[argv[0]](path, *argv[2:4])
-    except (rawfile.RawFileError, measure.MeasureError) as error:
+    except (rawfile.RawFileError, measure.MeasureError, trim.TrimError) as error:
         raise SystemExit(f"ankor.post: {error}")
 
 

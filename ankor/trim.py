@@ -153,6 +153,51 @@ def read_sweep(path):
     return sweep([row[0] for row in rows], [row[1] for row in rows])
 
 
+def from_waveforms(time, vref, pins, read=1e-6, shortest=2e-6):
+    """VREF of each code that the pins hold, averaged over the last `read` seconds of its span.
+
+    The code at each time point is decoded from the seven pin voltages
+    against half their highest level. A span shorter than `shortest`, as
+    the pins pass through while their edges skew, is passed over.
+    """
+    try:
+        time = np.asarray(time, dtype=float)
+        vref = np.asarray(vref, dtype=float)
+        pins = np.asarray(pins, dtype=float)
+    except (TypeError, ValueError):
+        raise TrimError("a waveform holds something that is not a number") from None
+    if time.ndim != 1 or vref.shape != time.shape or pins.shape != (BITS, time.size) or time.size < 2:
+        raise TrimError(f"a sweep needs a time axis, VREF and {BITS} pins of equal length")
+    if not all(np.all(np.isfinite(array)) for array in (time, vref, pins)) or np.any(np.diff(time) < 0):
+        raise TrimError("a waveform holds a value that is not finite, or time runs back")
+    if not 0 < read < shortest:
+        raise TrimError("the read window must be positive and shorter than the shortest span")
+    threshold = pins.max() / 2
+    if threshold <= 0:
+        raise TrimError("the code pins never rise")
+    words = ((pins > threshold).astype(int) * (1 << np.arange(BITS))[:, None]).sum(axis=0)
+    signed = np.where(words >= TAPS // 2, words - TAPS, words)
+
+    edges = np.flatnonzero(np.diff(signed)) + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((edges, [time.size])) - 1
+    found_codes, found_volts = [], []
+    for start, end in zip(starts, ends):
+        if time[end] - time[start] < shortest:
+            continue
+        window = time >= time[end] - read
+        window[:start] = False
+        window[end + 1:] = False
+        span = time[window]
+        if span.size < 2:
+            raise TrimError(f"code {signed[start]} has under two points in its read window")
+        found_codes.append(int(signed[start]))
+        found_volts.append(float(np.trapezoid(vref[window], span) / (span[-1] - span[0])))
+    if not found_codes:
+        raise TrimError("the pins hold no code long enough to read")
+    return sweep(found_codes, found_volts)
+
+
 # -----------------------------------------------------------------------------
 # Search
 # -----------------------------------------------------------------------------

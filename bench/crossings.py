@@ -22,13 +22,17 @@ from record import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/crossings"
-CELLS = ["bias", "startup", "amp", "follower", "pnp_array", "rnet", "divider"]
-BENCHES = ["top_tran", "top_loop", "top_psrr", "amp_gain", "pnp_dvbe", "rnet_ratio"]
+CELLS = ["bias", "startup", "amp", "follower", "pnp_array", "rnet", "string", "tree", "shifter"]
+BENCHES = ["top_tran", "top_loop", "top_psrr", "top_codes", "amp_gain", "pnp_dvbe", "rnet_ratio"]
+POSTS = {"top_codes": "python3 -m ankor.post codes top_codes.raw"}
 
 # res_xhigh_po body, the kit's model at its nominal sheet resistance
 TC1 = -2.47e-3
 TC2 = 2.7e-6
 TNOM = 25
+
+# Logic supply at each crossing, its lowest with the lowest VDD
+VDDL = {2.7: 1.62, 3.3: 1.8, 3.6: 1.98}
 
 # name, process, vdd, temp, res and cap, coefficient restored
 CROSSINGS = [
@@ -59,6 +63,9 @@ FIGURES = [
     ("top_loop.ugf_hz", "UGF (kHz)", ""),
     ("top_loop.fold_margin_mv", "Fold margin (mV)", "fold"),
     ("top_psrr.psrr_dc_db", "PSRR DC (dB)", "ankor.limits:psrr_dc"),
+    ("top_codes.trim_low_v", "Code -64 (V)", "ankor:trim_low"),
+    ("top_codes.trim_high_v", "Code +63 (V)", "ankor:trim_high"),
+    ("top_codes.trim_step_mv", "Step (mV)", "ankor:trim_step"),
     ("amp_gain.gain_db", "Amp gain (dB)", "amp:gain"),
     ("pnp_dvbe.dvbe_ratio", "dVBE / VT ln 8", "pnp_array:dvbe_ratio"),
     ("rnet_ratio.k", "R1 / R3", "rnet:ratio"),
@@ -101,6 +108,7 @@ name = "{name}"
 process = "{process}"
 vdd = {vdd}
 temp = {temp}
+params = {{vddl = {vddl}}}
 {rescap}
 {benches}
 """
@@ -128,9 +136,10 @@ def run(crossing):
     folder = netlists(name, temp, restored)
     config = folder / f"{name}.toml"
     config.write_text(CONFIG.format(
-        name=name, cells=CELLS, process=process, vdd=vdd, temp=temp,
+        name=name, cells=CELLS, process=process, vdd=vdd, temp=temp, vddl=VDDL[vdd],
         rescap=f'res = "{rescap}"\ncap = "{rescap}"' if rescap else "",
-        benches="\n".join(f'[[bench]]\nname = "{bench}"\ndeck = "bench/{bench}.sp"\n' for bench in BENCHES)))
+        benches="\n".join(f'[[bench]]\nname = "{bench}"\ndeck = "bench/{bench}.sp"\n'
+                           + (f'post = "{POSTS[bench]}"\n' if bench in POSTS else "") for bench in BENCHES)))
     figures = {}
     for bench in BENCHES:
         done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", name],
@@ -138,14 +147,17 @@ def run(crossing):
         line = re.search(rf"(?m)^{bench} {name}: (.*)$", done.stdout)
         if line is None:
             continue
-        for key, value in re.findall(r"(\w+)=([-+\d.eE]+)", line.group(1)):
-            figures[f"{bench}.{key}"] = float(value)
+        # A figure printed more than once shows as a range, low..high
+        for key, low, high in re.findall(r"(\w+)=([-+\d.eE]+?)(?:\.\.([-+\d.eE]+))?(?:,|$)", line.group(1)):
+            figures[f"{bench}.{key}"] = (float(low), float(high)) if high else float(low)
     return crossing, figures
 
 
 def cell(figure, value):
     if value is None:
         return "no value", True
+    if isinstance(value, tuple):
+        return " to ".join(cell(figure, end)[0] for end in value), False
     if figure == "top_loop.ugf_hz":
         value /= 1000
     text = f"{value:.4g}" if abs(value) >= 1e-3 else "0"
@@ -173,8 +185,9 @@ def table(results):
             lowest, highest = limits(row)
             value = figures.get(figure)
             text, missing = cell(figure, value)
-            outside = value is not None and ((lowest is not None and value < lowest)
-                                             or (highest is not None and value > highest))
+            ends = value if isinstance(value, tuple) else (value,)
+            outside = value is not None and any((lowest is not None and end < lowest)
+                                                or (highest is not None and end > highest) for end in ends)
             if missing or outside:
                 misses.append(f"- {name}: {heading} {text}")
                 text += " (*)"

@@ -21,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ankor import model, trim  # noqa: E402
+from runner import BenchError, Runner, code_sweep, string_instance, top_cells  # noqa: E402
 
 # Box-method grid of top_tc, and the amplifier's coarser one
 GRID = np.arange(-40.0, 125.1, 5.0)
@@ -31,76 +32,6 @@ SAMPLES = 30
 # Working state: the start-up off, VBG within 1 mV of the model's level
 STARTUP_OFF_V = 0.1
 LEVEL_ERROR_V = 1e-3
-
-
-class BenchError(RuntimeError):
-    """A block run failed or printed no figures."""
-
-
-# -----------------------------------------------------------------------------
-# Decks
-# -----------------------------------------------------------------------------
-class Runner:
-    def __init__(self):
-        try:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.temperature = float(os.environ["SIGNOFF_TEMP"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vddl = float(os.environ["SIGNOFF_VDDL"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set; signoff runs this bench") from None
-
-    def deck(self, name, params, lines=(), header=None, body=None):
-        """Title, kit, cells and the body of bench/model_NAME.sp, or of another deck."""
-        params = {"vdd": self.vdd, "vddl": self.vddl, "corner_temp": self.temperature, **params}
-        text = [f"model_{name}  model bench, corner {self.corner}",
-                header or self.header,
-                f".include {self.netlist}",
-                f".include {ROOT / 'bench/gate_load.sp'}",
-                f".include {ROOT / 'bench/code_pins.sp'}"]
-        text += [f".param {key}={value:.12g}" for key, value in params.items()]
-        text += [f".csparam {key}={value:.12g}" for key, value in params.items()]
-        text += list(lines)
-        text += [body if body is not None else (ROOT / f"bench/model_{name}.sp").read_text(), ".end", ""]
-        return "\n".join(text)
-
-    def run(self, name, text, tag=None):
-        tag = tag or name
-        deck = self.folder / f"{tag}.sp"
-        deck.write_text(text)
-        log = self.folder / f"{tag}.log"
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=600)
-        printed = log.read_text()
-        if result.returncode != 0 or re.search(r"(?mi)^\s*error", printed):
-            raise BenchError(f"ngspice failed on {deck.name}; see {log.name}")
-        return printed
-
-    def table(self, name, columns):
-        path = self.folder / name
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"cannot read {name}: {error}") from None
-        if data.shape[1] != columns:
-            raise BenchError(f"{name} has {data.shape[1]} columns, not {columns}")
-        return data
-
-    def points(self, printed, key, count):
-        found = [line.split()[1:] for line in printed.splitlines() if line.startswith(key + " ")]
-        rows = []
-        for fields in found:
-            try:
-                rows.append([float(value) for value in fields])
-            except ValueError:
-                raise BenchError(f"unreadable {key} line: {' '.join(fields)}") from None
-        if not rows or any(len(row) != count for row in rows):
-            raise BenchError(f"the run printed no complete {key} line")
-        return rows
 
 
 # -----------------------------------------------------------------------------
@@ -145,13 +76,6 @@ def resistor_law(runner, lengths):
     law = {"temperatures": temperatures.tolist()}
     law.update({name: values[:, index].tolist() for index, name in enumerate(model.RESISTOR_PIECES)})
     return law
-
-
-def string_instance(name, top, prefix, bottom="0"):
-    """One trim string from top to bottom, its taps named prefix0 to prefix127."""
-    taps = [f"{prefix}{index}" for index in range(trim.TAPS)]
-    rows = [f"{name} {top}"] + ["+ " + " ".join(taps[start:start + 16]) for start in range(0, trim.TAPS, 16)]
-    return rows + [f"+ {bottom} string"]
 
 
 def pwl(temperatures, values):
@@ -220,24 +144,6 @@ def whole_reference(runner):
     if start > STARTUP_OFF_V or not 1.144 < vout < 1.256:
         raise BenchError(f"the whole reference did not settle in its window ({vout:.4f} V)")
     return vout
-
-
-def code_sweep(runner):
-    """VREF of the whole reference at every code, driven through its pins."""
-    text = (ROOT / "bench/top_codes.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in text if not line.lower().startswith(".include"))
-    printed = runner.run("codes", runner.deck("codes", {}, top_cells(), body=body))
-    rows = runner.points(printed, "code_point", 2)
-    try:
-        return trim.sweep([row[0] for row in rows], [row[1] for row in rows])
-    except trim.TrimError as error:
-        raise BenchError(f"the code sweep: {error}") from None
-
-
-def top_cells():
-    """The top wiring of ip/ankor.sp; the cells come from the netlist."""
-    text = (ROOT / "ip/ankor.sp").read_text()
-    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
 
 
 # -----------------------------------------------------------------------------

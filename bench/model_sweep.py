@@ -48,7 +48,7 @@ def block_samples(count):
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_HEADER=str(RUNS / "tt/header.spice"),
                        SIGNOFF_NETLIST=str(RUNS / "tt/cells.spice"), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="3.3",
+                       SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="3.3", SIGNOFF_VDDL="1.8",
                        SPICE_USERINIT_DIR=str(ROOT / "build/signoff/ankor.sim.model/spice"))
     result = subprocess.run([sys.executable, str(ROOT / "bench/model.py"), str(count)], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
