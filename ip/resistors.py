@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# resistors.py  writes the core resistor netlists rnet.sp and divider.sp
+# resistors.py  writes the resistor netlists rnet.sp, divider.sp and string.sp
 # -----------------------------------------------------------------------------
-"""Write ip/rnet.sp and ip/divider.sp from one res_high_po unit.
+"""Write ip/rnet.sp, ip/divider.sp and ip/string.sp from res_high_po units.
 
-Both netlists list their instances in the order they are placed in the row,
+Every netlist lists its instances in the order they are placed in the row,
 from left to right, so the layout and the netlist can be compared by eye.
 """
 from pathlib import Path
@@ -23,6 +23,16 @@ PTAT_UNITS = 2
 CORE_DUMMIES = 2
 TOP_UNITS = 1
 BOTTOM_UNITS = 36
+
+# trim string: fine units between taps, long units above and below (um)
+FINE_DEVICE = "sky130_fd_pr__res_high_po_5p73"
+FINE_LENGTH = 8.31
+FINE_UNITS = 127
+FINE_DUMMIES = 1
+STRING_BOTTOM_UNITS = 52
+STRING_TOP_UNITS = 1
+STRING_TOP_SEGMENT_LENGTH = 20
+STRING_DUMMIES = 1
 
 
 def line(name, first, second, length):
@@ -112,6 +122,70 @@ def divider():
     return "\n".join(text) + "\n"
 
 
+def string_line(name, upper, lower, device, length):
+    return f"{name:<12} {upper:<6} {lower:<6} VSS {device} l={length}"
+
+
+def string():
+    """Long units below T0, the fine run from T0 to T127, then the long units to VBG."""
+    taps = [f"T{index}" for index in range(FINE_UNITS + 1)]
+    bottom_nodes = ["VSS"] + [f"nb_{index}" for index in range(1, STRING_BOTTOM_UNITS)] + [taps[0]]
+    top_nodes = [taps[-1]] + [f"nt_{index}" for index in range(1, STRING_TOP_UNITS + 1)] + ["VBG"]
+    rows = []
+    dummy = 0
+
+    def dummies(device, length, count):
+        nonlocal dummy
+        for _ in range(count):
+            dummy += 1
+            rows.append(string_line(f"xdummy_{dummy}", "VSS", "VSS", device, length))
+
+    # bottom run
+    dummies(DEVICE, UNIT_LENGTH, STRING_DUMMIES)
+    for index in range(STRING_BOTTOM_UNITS):
+        rows.append(string_line(f"xbottom_{index + 1}", bottom_nodes[index + 1], bottom_nodes[index],
+                                DEVICE, UNIT_LENGTH))
+    dummies(DEVICE, UNIT_LENGTH, STRING_DUMMIES)
+
+    # fine run
+    dummies(FINE_DEVICE, FINE_LENGTH, FINE_DUMMIES)
+    for index in range(FINE_UNITS):
+        rows.append(string_line(f"xfine_{index + 1}", taps[index + 1], taps[index], FINE_DEVICE, FINE_LENGTH))
+    dummies(FINE_DEVICE, FINE_LENGTH, FINE_DUMMIES)
+
+    # top run, the segment beside a dummy of its own length
+    dummies(DEVICE, UNIT_LENGTH, STRING_DUMMIES)
+    for index in range(STRING_TOP_UNITS):
+        rows.append(string_line(f"xtop_{index + 1}", top_nodes[index + 1], top_nodes[index], DEVICE, UNIT_LENGTH))
+    rows.append(string_line("xtopsegment", top_nodes[-1], top_nodes[-2], DEVICE, STRING_TOP_SEGMENT_LENGTH))
+    dummies(DEVICE, STRING_TOP_SEGMENT_LENGTH, STRING_DUMMIES)
+
+    ports = ["VBG"] + taps + ["VSS"]
+    header = [".subckt string " + " ".join(ports[:9])]
+    header += ["+ " + " ".join(ports[start:start + 16]) for start in range(9, len(ports), 16)]
+
+    text = [
+        RULE,
+        "* string.sp  trim string, 128 taps from VBG to VSS",
+        RULE,
+        "* Written by resistors.py, which holds the counts and the row order.",
+        *header,
+        "",
+        f"* Fine unit res_high_po_5p73 l={FINE_LENGTH} (543 Ohm at 27 C, a step of 1.087 mV at VBG = 1.300 V)",
+        f"* Below T0 {STRING_BOTTOM_UNITS} units of l={UNIT_LENGTH}, above T127 {STRING_TOP_UNITS} unit and one "
+        f"segment of l={STRING_TOP_SEGMENT_LENGTH}.",
+        "* T64 is 0.9231 of VBG and T127 0.9758, about 2 uA in all.",
+        "* A fine unit is 11 % head, which has no temperature coefficient, so the",
+        "* taps drift against the long units by about 0.3 mV over temperature.",
+        "* Row order left to right, from the VSS end",
+        *rows,
+        "",
+        ".ends string",
+    ]
+    return "\n".join(text) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "rnet.sp").write_text(rnet())
     (HERE / "divider.sp").write_text(divider())
+    (HERE / "string.sp").write_text(string())
