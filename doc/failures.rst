@@ -201,3 +201,67 @@ held two roots, or none that it could see. A test drawing 2000 dice with a
 0.5 mV offset sigma failed on a die with 1.56 mV. The solver now scans down from the highest
 current, where the balance is negative, to the first positive value, which
 brackets the working point alone.
+
+5. Trim
+=======
+
+5.1 Fine unit sized for two heads
+---------------------------------
+
+The kit's res_high_po model holds one head of 345.8 Ohm um over
+(w_eff + 0.156 um), at one terminal, and not one at each end. Sized for
+two heads, the fine unit of the trim string would be l = 7.27 um, and the
+kit's formulas then give a step of 0.98 mV at tt and VBG = 1.300 V, below
+the 1.08 mV needed. The unit is l = 8.31 um (543.5 Ohm at 27 C, one head of
+58.8 Ohm), and trim_path gives steps of 1.085 to 1.089 mV at tt.
+
+5.2 Leakage of 5 V switches in the tree
+---------------------------------------
+
+tree_dc at ff_hot with nfet_g5v0d10v5 switches put VREF 1.40 mV low at code
+-64 with w=8 l=1, and 0.73 mV low with w=4 and l=0.5 or l=1, against
+0.3 mV allowed. The shift followed the width and not the length, so it is
+the junction leakage of the tree's diffusions, drawn from the string's
+taps, rather than channel leakage through the off switches. The tree now
+uses native nfet_05v0_nvt switches of w=2 l=1, whose junctions leak far
+less. VREF moves by 0.088 mV at ff_hot, and the seven levels in series
+measure 21.4 kOhm there.
+
+5.3 Switch noise in .noise
+--------------------------
+
+tree_noise at tt, with no drain current, reads the tree's native switch at
+0.03 of 4kT times its on-resistance, a native switch of w=8 l=1 as nan, and
+an nfet_g5v0d10v5 of w=8 l=1 at 0.74 (0.72 and 0.75 at ss_cold and
+ff_hot). Neither device is honest, so a noise bench must count the tree as
+a resistor of its on-resistance at the operating point (tree_dc reads it
+with a 1 A probe between VREF and the selected tap) and leave the switches'
+own contributions out of the sum. A nan in one contribution makes the
+total nan.
+
+5.4 Shifter leakage when hot
+----------------------------
+
+shifter_dc at ff_hot drew 2.6 nA from VDD in the default state while its
+pull-downs and output NMOS had l=0.5, because each of those 5 V NMOS leaked
+0.7 to 1.4 nA when off. Every device that is off in the default state now
+has l=1, and the idle current at ff_hot is 0.25 nA from VDD and 0.08 nA
+from VDDL.
+
+5.5 Shifter output on a fast supply ramp
+----------------------------------------
+
+With VDDL at 0 V, a 1 us VDD ramp at tt lifted OUT to 0.41 V, because the
+latch node A lagged VDD and opened the output PMOS. Gate capacitors from A
+to VDD and from B to VSS now bias the latch during the ramp, and OUT stays
+at or below 6.0 mV for ramps of 100 ns, 1 us and 10 us at every corner.
+
+5.6 Hold time of the code sweep
+-------------------------------
+
+trim_path with each code held for 4 us at ss_cold moved VREF by up to
+0.050 mV in the last quarter of a hold, and read the steps as 1.065 to
+1.119 mV against 1.093 to 1.096 mV when settled. The tap's resistance in
+the string (up to about 80 kOhm) and the tree's, on the 10 pF load, set a
+time constant near 1 us. Each code is now held for 8 us, and the same
+movement is at most 0.004 mV.
