@@ -67,14 +67,44 @@ def _bare(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+# Band of the noise row, and the block whose MOS noise is replaced
+BAND_HZ = (10.0, 100e3)
+TREE = "xtree"
+BOLTZMANN = 1.380649e-23
+
+
+def tree_noise(path, celsius):
+    """Thermal noise of the tree's on-resistance over the band, from the file that top_noise writes beside its plot."""
+    plot = rawfile.last_plot(path.with_name(path.stem + "_tree.raw"))
+    ohms = float(plot["tree_ohm"].real[0])
+    if not 0 < ohms < 1e6:
+        raise measure.MeasureError(f"the tree's on-resistance reads {ohms:g} Ohm")
+    return ohms, (4 * BOLTZMANN * (celsius + 273.15) * ohms * (BAND_HZ[1] - BAND_HZ[0])) ** 0.5
+
+
 def noise(path):
     plot = rawfile.last_plot(path)
     totals = [values for name, values in plot.vectors.items() if _bare(name) == "onoise_total"]
     if len(totals) != 1:
         raise measure.MeasureError("the noise plot has no onoise_total")
-    total = float(abs(totals[0][0]))
+    simulated = float(abs(totals[0][0]))
     blocks = noise_by_block(plot)
+
+    # The tree's switches carry no current, and their channel noise then
+    # reads far below 4kTR, so their share is swapped for a resistor's.
+    if TREE not in blocks:
+        raise measure.MeasureError("the noise plot has no contribution from the switch tree")
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set, so the tree's thermal noise has no temperature")
+    ohms, resistor = tree_noise(path, float(os.environ["SIGNOFF_TEMP"]))
+    switches = blocks.pop(TREE)
+    blocks["tree"] = resistor
+    total = (simulated ** 2 - switches ** 2 + resistor ** 2) ** 0.5
+
     print(f"vn_uvrms = {total * 1e6:.3f}")
+    print(f"vn_simulated_uvrms = {simulated * 1e6:.3f}")
+    print(f"tree_kohm = {ohms / 1e3:.3f}")
+    print(f"noise_tree_switches_uvrms = {switches * 1e6:.3f}")
     for block, volts in sorted(blocks.items(), key=lambda item: -item[1]):
         print(f"noise_{block.lstrip('x')}_uvrms = {volts * 1e6:.3f}")
     print(f"noise_sum_uvrms = {sum(volts ** 2 for volts in blocks.values()) ** 0.5 * 1e6:.3f}")

@@ -24,6 +24,19 @@ optran 0 0 0 100n 150u 0
 op
 let vs = v(xtop.xloop.start)
 if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
+  * Tree on-resistance at code 0, the seven switches from T64 to VREF
+  * With no drain current the native switches' channel noise reads far
+  * below 4kTR in .noise, so the post script drops their share and counts
+  * the tree as this resistance instead.
+  setplot const
+  let tree_ohm = 1 / @m.xtop.xloop.xtree.xs0_64.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs1_32.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs2_16.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs3_8.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs4_4.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs5_2.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs6_1.msky130_fd_pr__nfet_05v0_nvt[gds]
+  write top_noise_tree.raw tree_ohm
   noise v(vref) vsupply dec 20 10 100k 1
   setplot noise1
   write top_noise_density.raw all

@@ -1,12 +1,12 @@
 # -----------------------------------------------------------------------------
-# test_post.py  noise grouping by block
+# test_post.py  noise grouping by block and the tree's share
 # -----------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ankor import measure, post
+from ankor import measure, post, rawfile
 from ankor.rawfile import Plot
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -49,3 +49,17 @@ def test_tc_from_bench_sweep(capsys):
 def test_tc_refuses_start_up_still_on():
     with pytest.raises(measure.MeasureError, match="125 C"):
         post.tc(CASES / "tc_startup_on.raw")
+
+
+def test_tree_noise_is_four_kt_r_over_the_band(tmp_path):
+    path = tmp_path / "top_noise.raw"
+    ohms = 20e3
+    text = ("Title: tree\nDate: none\nPlotname: Constant values\nFlags: real\nNo. Variables: 1\n"
+            "No. Points: 1\nVariables:\n\t0\ttree_ohm\tnotype\nValues:\n 0\t2.0e4\n\n")
+    (tmp_path / "top_noise_tree.raw").write_text(text)
+    resistance, volts = post.tree_noise(path, 27.0)
+    assert resistance == ohms
+    assert volts == pytest.approx((4 * 1.380649e-23 * 300.15 * ohms * (100e3 - 10)) ** 0.5, rel=1e-9)
+    assert 5.6e-6 < volts < 5.8e-6
+    with pytest.raises(rawfile.RawFileError):
+        post.tree_noise(tmp_path / "other.raw", 27.0)

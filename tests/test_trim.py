@@ -143,3 +143,52 @@ def test_target_needs_the_trim_temperature():
     temperatures = np.arange(30.0, 125.1, 5.0)
     with pytest.raises(trim.TrimError):
         trim.target_from_curve(temperatures, 1.2 + 0 * temperatures)
+
+
+# Sweeps read from waveforms
+def waveforms(order, hold=5e-6, points=50, glitch=False):
+    """Pins counting through every code in the given order, VREF a known line of the code."""
+    sequence = trim.codes()[::order]
+    time, vref, pins = [], [], [[] for _ in range(trim.BITS)]
+    for index, code in enumerate(sequence):
+        start = index * hold
+        span = list(np.linspace(start, start + hold, points, endpoint=False))
+        levels = trim.pin_levels(code)
+        if glitch and index:
+            # a 50 ns pass through code 0 while the edges skew
+            span = [start, start + 25e-9] + span[1:]
+            time += span[:2]
+            vref += [1.2, 1.2]
+            for bit, level in enumerate(trim.pin_levels(0)):
+                pins[bit] += [1.8 * level] * 2
+            span = span[2:]
+        time += span
+        vref += [1.2 + 1.09e-3 * code] * len(span)
+        for bit, level in enumerate(levels):
+            pins[bit] += [1.8 * level] * len(span)
+    return np.array(time), np.array(vref), np.array(pins)
+
+
+def test_waveforms_give_every_code_in_both_orders():
+    for order in (1, -1):
+        measured = trim.from_waveforms(*waveforms(order))
+        assert measured.codes.size == 128
+        assert measured.at(-64) == pytest.approx(1.2 - 1.09e-3 * 64, abs=1e-12)
+        assert measured.at(63) == pytest.approx(1.2 + 1.09e-3 * 63, abs=1e-12)
+        assert np.allclose(measured.steps, 1.09e-3)
+
+
+def test_short_passes_through_other_codes_are_passed_over():
+    measured = trim.from_waveforms(*waveforms(1, glitch=True))
+    assert measured.codes.size == 128
+    assert measured.at(5) == pytest.approx(1.2 + 1.09e-3 * 5, abs=1e-12)
+
+
+def test_waveforms_of_the_wrong_shape_fail():
+    time, vref, pins = waveforms(1)
+    with pytest.raises(trim.TrimError):
+        trim.from_waveforms(time, vref, pins[:6])
+    with pytest.raises(trim.TrimError):
+        trim.from_waveforms(time, vref[:-1], pins)
+    with pytest.raises(trim.TrimError):
+        trim.from_waveforms(time, vref, 0 * pins)
