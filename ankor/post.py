@@ -13,6 +13,7 @@ codes prints VREF at the lowest, untrimmed and highest codes and the largest
 and smallest step, from a transient in which the code pins count through
 every code.
 """
+import math
 import os
 import sys
 from pathlib import Path
@@ -43,9 +44,15 @@ COMPONENTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps
               "ib", "ic", "rb", "rc", "re", "thermal"}
 
 
-def noise_by_block(plot, top="xtop.xloop."):
-    """{block: integrated rms volts} from a noise2 plot, blocks named by their instance."""
+def noise_by_block(plot, top="xtop.xloop.", unread=()):
+    """{block: integrated rms volts} from a noise2 plot, blocks named by their instance.
+
+    A device whose total reads nan fails the plot, except in the blocks
+    named in unread, where it is counted and left out; the count comes back
+    as the second value.
+    """
     squares = {}
+    skipped = {}
     for name, values in plot.vectors.items():
         name = _bare(name)
         if not name.startswith("onoise_total") or name == "onoise_total":
@@ -56,10 +63,16 @@ def noise_by_block(plot, top="xtop.xloop."):
             continue
         path = device.split(".", 1)[1] if "." in device else device
         block = path[len(top):].split(".")[0] if path.startswith(top) else path.split(".")[0]
-        squares[block] = squares.get(block, 0.0) + float(abs(values[0])) ** 2
+        value = float(abs(values[0]))
+        if math.isnan(value):
+            if block not in unread:
+                raise measure.MeasureError(f"the noise of {device} reads nan")
+            skipped[block] = skipped.get(block, 0) + 1
+            continue
+        squares[block] = squares.get(block, 0.0) + value ** 2
     if not squares:
         raise measure.MeasureError("the noise plot names no device's contribution")
-    return {block: square ** 0.5 for block, square in squares.items()}
+    return {block: square ** 0.5 for block, square in squares.items()}, skipped
 
 
 def _bare(name):
@@ -88,10 +101,13 @@ def noise(path):
     if len(totals) != 1:
         raise measure.MeasureError("the noise plot has no onoise_total")
     simulated = float(abs(totals[0][0]))
-    blocks = noise_by_block(plot)
+    if math.isnan(simulated):
+        raise measure.MeasureError("the total noise reads nan")
+    blocks, unread = noise_by_block(plot, unread=(TREE,))
 
     # The tree's switches carry no current, and their channel noise then
-    # reads far below 4kTR, so their share is swapped for a resistor's.
+    # reads far below 4kTR, or nan where a switch is off, so their share is
+    # swapped for a resistor's.
     if TREE not in blocks:
         raise measure.MeasureError("the noise plot has no contribution from the switch tree")
     if "SIGNOFF_TEMP" not in os.environ:
@@ -105,6 +121,7 @@ def noise(path):
     print(f"vn_simulated_uvrms = {simulated * 1e6:.3f}")
     print(f"tree_kohm = {ohms / 1e3:.3f}")
     print(f"noise_tree_switches_uvrms = {switches * 1e6:.3f}")
+    print(f"tree_switches_nan = {unread.get(TREE, 0)}")
     for block, volts in sorted(blocks.items(), key=lambda item: -item[1]):
         print(f"noise_{block.lstrip('x')}_uvrms = {volts * 1e6:.3f}")
     print(f"noise_sum_uvrms = {sum(volts ** 2 for volts in blocks.values()) ** 0.5 * 1e6:.3f}")

@@ -348,7 +348,8 @@ def noise_blocks(plot):
     devices = {"onoise_total" + name[len("onoise"):]: values for name, values in plot.vectors.items()
                if name.startswith("onoise") and name != "onoise_spectrum"}
     points = [post.noise_by_block(rawfile.Plot(plot.title, "noise2", False,
-                                               {name: values[index:index + 1] for name, values in devices.items()}))
+                                               {name: values[index:index + 1] for name, values in devices.items()}),
+                                  unread=(post.TREE,))[0]
               for index in range(len(plot["frequency"]))]
     return {block: np.array([point[block] for point in points]) for block in points[0]}
 
@@ -365,7 +366,7 @@ def draw_noise(run, extra=()):
     plot = densities[0]
     frequency, total = plot["frequency"].real, plot["onoise_spectrum"].real
     blocks = noise_blocks(plot)
-    integrated = post.noise_by_block(run.plots["top_noise.raw"][-1])
+    integrated, _ = post.noise_by_block(run.plots["top_noise.raw"][-1], unread=(post.TREE,))
 
     # Block sum and band integral against the deck's own figures
     summed = np.sqrt(sum(density ** 2 for density in blocks.values()))

@@ -28,11 +28,24 @@ def test_blocks_add_in_power():
         "v(onoise_total_r.xtop.xloop.xrnet.xr1_2.rbody_thermal)": 0.9e-6,
         "v(onoise_total_rsupply)": 1e-9,
     })
-    blocks = post.noise_by_block(plot)
+    blocks, unread = post.noise_by_block(plot)
+    assert unread == {}
     assert blocks["xamp"] == pytest.approx(3e-6)
     assert blocks["xpnp"] == pytest.approx(4e-6)
     assert blocks["xrnet"] == pytest.approx(np.sqrt(2) * 1e-6)
     assert blocks["rsupply"] == pytest.approx(1e-9)
+
+
+def test_nan_fails_outside_the_named_blocks():
+    values = {"v(onoise_total)": 5e-6,
+              "v(onoise_total.m.xtop.xloop.xtree.xs0_0.msky130_fd_pr__nfet_05v0_nvt)": float("nan"),
+              "v(onoise_total.m.xtop.xloop.xtree.xs0_1.msky130_fd_pr__nfet_05v0_nvt)": 1e-7,
+              "v(onoise_total.m.xtop.xloop.xamp.xpp.msky130_fd_pr__pfet_g5v0d10v5)": 3e-6}
+    blocks, unread = post.noise_by_block(plot_of(values), unread=("xtree",))
+    assert unread == {"xtree": 1}
+    assert blocks["xtree"] == pytest.approx(1e-7)
+    with pytest.raises(measure.MeasureError):
+        post.noise_by_block(plot_of(values))
 
 
 def test_plot_without_devices_fails():
