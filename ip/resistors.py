@@ -24,7 +24,7 @@ CORE_DUMMIES = 2
 
 # scale resistors Rp, one from A and one from B to VSS
 SCALE_DEVICE = "sky130_fd_pr__res_high_po_0p35"
-SCALE_LENGTH = 210
+SCALE_LENGTH = 202
 SCALE_UNITS = 20
 SCALE_DUMMIES = 2
 

@@ -5,7 +5,7 @@
 # Lengths (um) and counts, as in resistors.py
 set unit_length    46
 set trim_length    9.85
-set scale_length   210
+set scale_length   202
 set core_units     20
 set ptat_units     2
 set core_dummies   2
