@@ -12,6 +12,8 @@ test or run that covers it. Findings R-1 onwards came from a second reading
 of the plan and the specification, in which nothing was simulated.
 Findings C-1 to C-7 came from a review of the first cut, whose figures were
 rerun, and L-1 to L-5 from a review of the plan for the drawn core.
+Findings T-1 to T-7 came from a review of the drawn core and the model, and
+P-1 to P-5 from a review of the plan for the trimmed reference.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +203,83 @@ rerun, and L-1 to L-5 from a review of the plan for the drawn core.
        is W=0.5 L=20, off with START below 0.1 V.
      - Row ``startup_offset``; the mean of ``vos_mv`` (0.002 mV over 300
        samples at tt, doc/mismatch.rst).
+   * - T-1
+     - A 1 us supply ramp drives VREF to 1.49 V at tt and 1.87 V at
+       ff_hot, because START follows VDD, the lift follower takes VG near
+       2 V and the amplifier's mirror sources while its gate lags.
+     - high
+     - See the start-up repair in the design failures, section 1.
+     - Rows ``ramp_overshoot`` and ``ramp_settle`` (top_ramp at 1 us,
+       10 us and 1 ms ramps, every corner).
+   * - T-2
+     - R3's two units stood alone in a ring between the trim segments, so
+       an edge bias moved K by 0.5 to 1 %.
+     - medium
+     - Every l=46 unit, R3's among them, in one ring with R3 at its centre;
+       each trim split into two halves at the row's ends beside dummies of
+       their length.
+     - Row ``ratio`` of signoff/rnet.toml; doc/rnet_layout.png.
+   * - T-3
+     - Every Q2 unit sat at the edge of the 3 by 3 PNP array.
+     - low
+     - A 5 by 5 array with a ring of 16 dummy units.
+     - Row ``dvbe_ratio`` of signoff/pnp_array.toml;
+       doc/pnp_array_layout.png.
+   * - T-4
+     - The amplifier sensed B at the far end of a metal3 bus.
+     - low
+     - B is labelled at R3's top terminal and EA on Q1's emitter.
+     - The layout scripts (layout/rnet.tcl, layout/pnp_array.tcl).
+   * - T-5
+     - The model row held one side only.
+     - medium
+     - The locked row has min = -3 mV.
+     - Row ``model`` at every corner.
+   * - T-6
+     - No passive tap can raise VREF, so a die whose untrimmed VREF is
+       1.144 V could not be trimmed to 1.200 V.
+     - high
+     - The scaled core: Rp of res_high_po_0p35 from A and from B to VSS,
+       VBG at 1.30 V, and a 128-tap string below it.
+     - Rows ``trim_low``, ``trim_high`` and ``trimmed``.
+   * - T-7
+     - One of the two circuit faults was a layout patch.
+     - medium
+     - The tree switch of code +20 wired to its neighbour's tap.
+     - Fault entries ``tree_tap_slip_steps`` and ``tree_tap_slip_model``.
+   * - P-1
+     - A model row on three codes would not catch a tree slip elsewhere.
+     - high
+     - Row ``model_trim`` compares all 128 codes, at most 0.5 mV.
+     - Row ``model_trim`` at every corner and its fault entry.
+   * - P-2
+     - With steps under 1 mV the top code falls short of 1.256 V at
+       corners below tt.
+     - high
+     - Steps of 1.09 mV at tt, from 5p73 fine units of l=8.31.
+     - Rows ``trim_low``, ``trim_high`` and ``trim_step`` at every corner,
+       and top_codes at every crossing (doc/crossings.rst).
+   * - P-3
+     - A settle time counted from VDD passing 2.7 V is never counted at
+       ss_cold.
+     - high
+     - ``ramp_settle`` is counted from the ramp's end.
+     - Row ``ramp_settle`` at ss_cold.
+   * - P-4
+     - A trim aimed at 1.200 V at 27 C spends most of the row on the bow.
+     - medium
+     - The search aims at 1.200 V plus the nominal curve's offset from the
+       midpoint of its extremes, one number from the model's tt curve
+       (``ankor/trim_target.json``, written by ``make trim-target``).
+     - Rows ``trimmed`` and ``trimmed_samples``.
+   * - P-5
+     - Short fine units are mostly head, so the tap ratio drifts with
+       temperature.
+     - medium
+     - The string runs at 2 uA with 5p73 units of l=8.31, whose one head
+       is 10.8 % of the unit. The model takes the fine unit's law from its
+       own run.
+     - Rows ``trimmed`` and ``model_trim``.
 
 2. Runs recorded for the findings
 =================================
