@@ -265,3 +265,26 @@ trim_path with each code held for 4 us at ss_cold moved VREF by up to
 the string (up to about 80 kOhm) and the tree's, on the 10 pF load, set a
 time constant near 1 us. Each code is now held for 8 us, and the same
 movement is at most 0.004 mV.
+
+5.7 Code sweep of the whole reference
+-------------------------------------
+
+top_codes at tt first held each code for 2 us and read the steps as 0.87 to
+1.31 mV. Code 0 read 0.2 mV high, because every bit changes there and VREF
+was still settling from the brief pass through other taps. Each code is
+now held for 5 us and read over its last microsecond, which gives 1.077 to
+1.096 mV at tt. A residue of about 6 uV alternates between even and odd
+codes, against 1.085 to 1.089 mV from trim_path with 8 us holds. The rows
+that read the sweep (trim_step, model_trim, the trim search) allow far
+more than that, so the shorter hold keeps the 33 runs of the trim search
+in CI short.
+
+5.8 Measured values held to seven digits
+----------------------------------------
+
+ngspice stores the result of a ``meas`` with seven significant digits and
+``echo`` prints six, so the first code sweep read every step as a whole
+number of microvolts (1.305 mV exactly). The sweep now writes VREF and the
+seven code pins to its raw file, and ``ankor.trim.from_waveforms`` finds
+each code from the pin voltages and averages VREF over its last
+microsecond in double precision.
