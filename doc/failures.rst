@@ -76,6 +76,94 @@ limited by NB and a smaller VG lift did not help. The overshoot is now
 3.1 % or less at every corner and crossing (doc/crossings.rst), inside
 the 5 % aim.
 
+1.6 Overshoot after a fast supply ramp
+--------------------------------------
+
+top_ramp with a 1 us ramp drove VREF 674 mV over its final value at
+ff_hot and 288 mV at tt, and it settled to 1 % only 10.7 us after the
+ramp's end. START followed VDD within about 0.5 us, the lift took VG to
+about 2 V, and the wake pulled PB so hard that the tail charged the fold
+nodes up to TAIL before the sinks conducted. For about 4 us after the
+hand-over the fold cascodes stayed off while DIODE sat at its working
+level, and the mirror drove OUT up with nothing to sink it. The 10 us ramp
+of top_tran showed at most 0.5 % at the corners, and no row saw it. Three
+changes removed it, and each is needed:
+
+- The lift's gate is driven from START through a small inverter on the
+  0.95 VBG tap (xliftp, xliftoff), which stops the lift once the core
+  conducts, however high START rises.
+- 1 MOhm of res_xhigh_po under the wake device holds its pull on PB under
+  about 1 uA.
+- The amplifier's START pull is a switch (XST, W=1 L=4) under an NB-gated
+  device of about IB (XSTN, W=4 L=18), in place of the W=0.5 L=20 pull of
+  1.5. START can no longer drag DIODE below its working level.
+
+The switch sits below XSTN. With the switch above, PULL floated once it
+came within a threshold of START, and the channel charge of XSTN pumped it
+to 4.7 V as NB rose (top_start at ss_cold, 125 C, 2.7 V). The
+amplifier keeps its ports and its area of 28872 um2.
+
+The table gives the worst figures after the change, from ``signoff sim``
+with the extracted amplifier at the corners and with every cell as a
+schematic at the fifteen crossings of ``bench/crossings.py``.
+
++----------------------------------------+------------+-------------------------+
+| Figure                                 | Corners    | Crossings               |
++========================================+============+=========================+
+| Ramp overshoot, 1 us to 1 ms (mV)      | 0.38       | 15.4 (ss_low_rc_cold)   |
++----------------------------------------+------------+-------------------------+
+| Settling after the ramp's end (us)     | 16.0       | 23.9 (ff_high_rc_hot)   |
++----------------------------------------+------------+-------------------------+
+| top_tran overshoot (%)                 | 0.014      | 1.31 (ss_low_rc_cold)   |
++----------------------------------------+------------+-------------------------+
+| top_tran start-up (us)                 | 20.0       | 28.7 (ff_high_rc_hot)   |
++----------------------------------------+------------+-------------------------+
+| startup_offset, slowest case (us)      | 29.2       |                         |
++----------------------------------------+------------+-------------------------+
+
+The start-up is slower, because the lift now stops at the release threshold
+and the weaker wake brings NB up later. top_tran settles in 17.1, 16.3 and
+20.0 us at tt, ss_cold and ff_hot against 15.0, 10.8 and 18.0 us before,
+and the slowest startup_offset case (ss, 125 C, 2.7 V, either offset) takes
+29.2 us against 25.8 us, further from the aim of 1.4.
+
+1.7 START held back from fast edges
+-----------------------------------
+
+An NMOS gate of W=20 L=20 (about 1.1 pF) on START, which the 4 MOhm feed
+charges over several microseconds, removed the overshoot at tt and ff_hot
+(top_ramp, 0 mV at 1 and 10 us) but gave 67 mV at ss_cold with a 1 us ramp
+and 66 mV with 10 us (39 and 74 mV with L=10). When cold, START still had
+to reach about 2.0 V before the core conducted. At that level the wake
+pulled PB to 1.02 V (1.23 V once settled) and NB to 1.33 V (1.16 V), and
+the START pull held DIODE at 0.9 V (1.22 V). As these recovered after the
+hand-over, the mirror drove VG to 1.74 V against a final 1.65 V. The
+capacitor was not kept.
+
+1.8 A weaker wake behind the held-back START
+--------------------------------------------
+
+With the capacitor of 1.7 and the wake halved (two W=0.5 L=20 in series),
+top_ramp at ss_cold showed no overshoot, but ff_hot gave 219 mV with a 1 us
+ramp and tt 55 mV. The later hand-over let the tail charge the fold nodes
+to TAIL while NB lagged, and in the 3 us that the fold cascodes then stayed
+off, the mirror drove VG from 1.23 V to 1.73 V (1.46 V once settled). With
+1 MOhm under the wake device instead of the halving, ss_cold gave 282 mV,
+because START rose to 2.2 V before the hand-over and the START pull took
+DIODE to 0.56 V while the fold cascodes were off. Small changes to the wake
+moved hundreds of millivolts of overshoot between the corners, because the
+lift kept following START until the release. Neither was kept.
+
+1.9 A bounded lift with the old START pull
+------------------------------------------
+
+The lift inverter and the 1 MOhm wake resistor of 1.6, with the amplifier as
+drawn before, still gave 383 mV at ss_cold and 153 mV at tt (top_ramp, 1 us
+ramp). START rose to 2.5 V, the W=0.5 L=20 START pull took DIODE to 0.55 V
+while the fold nodes sat at TAIL, and after the hand-over the mirror drove
+VG to 2.12 V (1.65 V once settled). The pull had to become a bounded
+current, which is the amplifier change of 1.6.
+
 2. Bias
 =======
 

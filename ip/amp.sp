@@ -50,12 +50,14 @@ XKN  OUT   PC    TOPN  VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21
 * ---------------------------------------------------------------------------
 * Start-up pull on the mirror gate
 * ---------------------------------------------------------------------------
-* START is high only while the start-up runs. It holds DIODE near its
-* working level, so the mirror sources as soon as the start-up lets go
-* instead of waiting for 1.5 IB to slew several pF of gate down from VDD.
-* Weak on purpose: a stronger pull leaves DIODE low at hand-over, and as it
-* recovers the mirror drives VBG up to 20 % over its final value when cold.
-XST DIODE START VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+* While START is high, XST switches in a pull of about IB, mirrored from NB.
+* It holds DIODE near its working level, so the mirror sources as soon as
+* the start-up lets go instead of waiting for 1.5 IB to slew several pF of
+* gate down from VDD. The pull follows the bias, not START: START reaches
+* VDD on a fast supply edge, and a pull set by START drags DIODE far below
+* its working level, so that the mirror drives VBG high after the hand-over.
+XSTN DIODE NB    PULL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=18 ad=2   as=2   pd=9 ps=9    $ half the NB diode leg's W/L, about IB
+XST  PULL  START VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4  ad=0.5 as=0.5 pd=3 ps=3    $ switch below, so PULL never floats while START is high
 
 * ---------------------------------------------------------------------------
 * Compensation, 3.3 pF to VSS

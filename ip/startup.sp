@@ -15,8 +15,21 @@ xfeed7    feed6  feed7  VSS  sky130_fd_pr__res_xhigh_po_0p35 l=67.8
 xfeed8    feed7  START  VSS  sky130_fd_pr__res_xhigh_po_0p35 l=67.8
 
 * Wake-up drivers
-xwake     PB     START  VSS     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.5 as=0.5 pd=3  ps=3   $ weak, so NB and the fold sinks are not overdriven at hand-over
-xlift     VDD    START  VG      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1  ad=10  as=10  pd=41 ps=41  $ wide, lifts VG far enough at 2.7 V despite body effect
+* 1 MOhm under the wake device keeps its pull on PB under about 1 uA, however
+* high START rises. A harder pull overdrives NB and the fold sinks, and as
+* they recover after the hand-over the mirror drives VBG high when cold.
+xwake     PB      START   wakesrc VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.5 as=0.5 pd=3   ps=3    $ weak, so NB and the fold sinks are not overdriven at hand-over
+xwakedeg1 wakesrc wakedeg VSS   sky130_fd_pr__res_xhigh_po_0p35 l=67.8
+xwakedeg2 wakedeg VSS     VSS   sky130_fd_pr__res_xhigh_po_0p35 l=67.8
+
+* VG lift
+* The lift follows START only while the core is off. Once 0.95 VBG passes
+* one NMOS threshold, xliftoff takes the lift's gate to VSS, so a fast
+* supply edge cannot carry VG past the level at which the core conducts.
+* The gate driver runs from START and draws nothing after the hand-over.
+xliftp    lift    sense   START   START sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4  ad=0.5 as=0.5 pd=3   ps=3    $ own n-well on START
+xliftoff  lift    sense   VSS     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2  ad=2   as=2   pd=9   ps=9    $ outpulls xliftp near the release threshold
+xlift     VDD     lift    VG      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1  ad=10  as=10  pd=41  ps=41   $ wide, lifts VG far enough at 2.7 V despite body effect
 
 * VBG sense divider
 * The core pull-down sees 0.95 VBG. 3.5 MOhm in ten segments, the first

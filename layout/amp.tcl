@@ -11,7 +11,8 @@ set sink_w     14 ;  set sink_l     18
 set mirror_w   12 ;  set mirror_l   15
 set cascode_w  10 ;  set cascode_l  4
 set tail_w     4  ;  set tail_l     8
-set start_w    0.5;  set start_l    20
+set start_w    1  ;  set start_l    4
+set limit_w    4  ;  set limit_l    18
 set mim_w      30 ;  set mim_l      27.5
 set mim_pitch  33
 
@@ -157,16 +158,31 @@ set y [row n $cascode_w $cascode_l $cascode_y VSS {FOLDP DIODE OUT FOLDN} {
     {xcp 1 {NC top} FOLDP DIODE} {xcn 1 {NC top} FOLDN OUT}
 }]
 
-# START pull right of the cascodes, on their ring line
-set x [expr {2 * [half_x 1 $cascode_l] + $cell_gap(n) * 1.5 + [half_x 1 $start_l]}]
-set centre [expr {$cascode_y + $start_w / 2.0 + $ring_y(n)}]
+# START pull right of the cascodes on their ring line: the NB-gated device
+# from DIODE, then its START switch to VSS. PULL joins the two on a short
+# metal 2 strap of its own, with no trunk.
+set gap [expr {$cell_gap(n) * 1.5}]
+set x [expr {2 * [half_x 1 $cascode_l] + $gap + [half_x 1 $limit_l]}]
+set centre [expr {$cascode_y + $limit_w / 2.0 + $ring_y(n)}]
+set pitch [expr {$limit_l + $finger_space}]
+set pull_y [expr {$cascode_y + $start_w / 2.0 + $ring_y(n)}]
+device xstn n 1 $limit_w $limit_l $x $centre
+connect DIODE [expr {$x - $pitch / 2}] $pull_y
+set pull_left [expr {$x + $pitch / 2}]
+connect NB $x [expr {$centre + $limit_w / 2.0 + $bar_y(n)}]
+connect VSS [expr {$x - [half_x 1 $limit_l]}] $cascode_y
+connect VSS [expr {$x + [half_x 1 $limit_l]}] $cascode_y
+
+set x [expr {$x + [half_x 1 $limit_l] + $gap + [half_x 1 $start_l]}]
 set pitch [expr {$start_l + $finger_space}]
-device xst n 1 $start_w $start_l $x $centre
-connect DIODE [expr {$x - $pitch / 2}] $centre
-connect VSS   [expr {$x + $pitch / 2}] $centre
-connect START $x [expr {$centre + $start_w / 2.0 + $bar_y(n)}]
+device xst n 1 $start_w $start_l $x $pull_y
+set pull_right [expr {$x - $pitch / 2}]
+connect VSS   [expr {$x + $pitch / 2}] $pull_y
+connect START $x [expr {$pull_y + $start_w / 2.0 + $bar_y(n)}]
 connect VSS [expr {$x - [half_x 1 $start_l]}] $cascode_y
 connect VSS [expr {$x + [half_x 1 $start_l]}] $cascode_y
+foreach strip [list $pull_left $pull_right] { square via1 $strip $pull_y [expr {$cut / 2}] }
+rect metal2 [expr {$pull_left - $cut / 2}] [expr {$pull_y - $cut / 2}] [expr {$pull_right + $cut / 2}] [expr {$pull_y + $cut / 2}]
 
 # Input pair, ABBA over BAAB in the TAIL well
 set y [expr {$y + $well_gap}]
