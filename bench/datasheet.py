@@ -287,7 +287,7 @@ def model_noise(run):
     """The model's output noise at one corner, grouped as (frequency, density, label) series."""
     laws = laws_of(run)
     noise, _ = model.noise(model.design_of(ROOT), laws, laws.temperature)
-    groups = {"amplifier": ["amplifier"], "PNPs": ["q1", "q2"], "resistors": ["r1", "r2", "r3", "divider"]}
+    groups = {"amplifier": ["amplifier"], "PNPs": ["q1", "q2"], "resistors": ["r1", "r2", "r3", "rp", "string"]}
     series = [(noise.frequency, noise.total_density, f"model total, {noise.rms() * 1e6:.1f} uVrms")]
     for label, names in groups.items():
         density = np.sqrt(sum(noise.density[name] ** 2 for name in names))

@@ -102,7 +102,7 @@ def main(argv):
              "`make model-sweep`.",
              f"The model bench ran at every corner through `signoff sim`, then its block mismatch was",
              f"run again at tt with {laws.mismatch.samples} fixed-seed samples of the amplifier, the PNP pair,",
-             f"the core resistors and the divider, the drawn cells extracted. {draws} dice (seed {SEED})",
+             f"the core resistors and the trim string, the drawn cells extracted. {draws} dice (seed {SEED})",
              "were drawn from those sigmas and each was solved in full.", "",
              "The table compares the model's spread of VREF with the transistors' record.", "",
              ".. list-table::", "   :header-rows: 1", "",
@@ -122,9 +122,9 @@ def main(argv):
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Contributor", "     - Block sigma", "     - dVREF/d(deviation)", "     - Sigma of VREF (mV)"]
     units = {"offset": ("mV", 1e3), "dvbe": ("mV", 1e3), "r1": ("%", 1e2), "r2": ("%", 1e2),
-             "r3": ("%", 1e2), "divider": ("%", 1e2)}
+             "r3": ("%", 1e2), "rp": ("%", 1e2), "string": ("%", 1e2)}
     names = {"offset": "Amplifier offset", "dvbe": "Q1 against Q2 delta-VBE", "r1": "R1", "r2": "R2",
-             "r3": "R3", "divider": "Divider Rb against Ra"}
+             "r3": "R3", "rp": "Rp from A against Rp from B", "string": "String tap ratio at code 0"}
     for name in model.CONTRIBUTORS:
         unit, scale = units[name]
         lines += [f"   * - {names[name]}", f"     - {getattr(laws.mismatch, name) * scale:.4f} {unit}",
