@@ -114,8 +114,8 @@ def sweep(codes_in, volts_in):
         volts = np.asarray(volts_in, dtype=float)
     except (TypeError, ValueError):
         raise TrimError("a sweep holds something that is not a number") from None
-    if code_array.ndim != 1 or volts.ndim != 1 or code_array.size != volts.size or code_array.size < 2:
-        raise TrimError("a sweep needs two equal lists of at least two points")
+    if code_array.ndim != 1 or volts.ndim != 1 or code_array.size != volts.size or code_array.size < 1:
+        raise TrimError("a sweep needs two equal lists of at least one point")
     if not np.all(np.isfinite(code_array)) or not np.all(np.isfinite(volts)):
         raise TrimError("a sweep holds a value that is not finite")
     if np.any(code_array != np.round(code_array)):
@@ -213,6 +213,41 @@ def nearest_code(measured, target):
         raise TrimError("VREF does not rise with the code")
     distance = np.abs(measured.volts - target)
     return int(measured.codes[int(np.argmin(distance))])
+
+
+def predicted_code(untrimmed, target, step):
+    """The code that a nominal step would need to move VREF from its untrimmed value to the target."""
+    if not all(math.isfinite(value) for value in (untrimmed, target, step)) or step <= 0:
+        raise TrimError("a prediction needs finite voltages and a positive step")
+    return int(min(HIGHEST, max(LOWEST, round((target - untrimmed) / step))))
+
+
+def window(centre, half):
+    """Codes within half of the centre, inside the code range."""
+    centre = _code(centre)
+    return list(range(max(LOWEST, centre - half), min(HIGHEST, centre + half) + 1))
+
+
+def search(read, target, centre, half=4, rounds=4):
+    """The code nearest the target, read a window of codes at a time.
+
+    read(codes) returns the Sweep of those codes. VREF rises with the code,
+    so a nearest code inside a window is the nearest of all. One on a
+    window's edge, short of the code range's own ends, moves the window to
+    where the window's own mean step predicts the target.
+    """
+    for _ in range(rounds):
+        codes = window(centre, half)
+        measured = read(codes)
+        if list(measured.codes) != codes:
+            raise TrimError(f"a window of codes {codes[0]} to {codes[-1]} read back other codes")
+        code = nearest_code(measured, target)
+        inside = (code != codes[0] or code == LOWEST) and (code != codes[-1] or code == HIGHEST)
+        if inside:
+            return code, measured
+        step = (measured.volts[-1] - measured.volts[0]) / (codes[-1] - codes[0])
+        centre = predicted_code(measured.at(code) - step * code, target, step)
+    raise TrimError(f"the search did not settle on a code in {rounds} windows")
 
 
 def target_from_curve(temperatures, volts, nominal=1.2, at=27.0):

@@ -10,10 +10,10 @@ their laws to model_parameters.json, solves the model, and compares its VREF
 with its own run of the whole reference.
 """
 import json
-import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +28,7 @@ GRID = np.arange(-40.0, 125.1, 5.0)
 AMPLIFIER_GRID = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 LOG_CURRENTS = np.round(np.arange(-8.0, -4.3 + 1e-9, 0.05), 4)
 SAMPLES = 30
+SAMPLE_WORKERS = 3
 
 # Working state: the start-up off, VBG within 1 mV of the model's level
 STARTUP_OFF_V = 0.1
@@ -116,15 +117,20 @@ def mismatch(runner, point, beta, count):
               "level_eb": point.b - point.i2 * point.r3}
     lines = [".param MC_MM_SWITCH=1", *string_instance("xstring", "vbg", "t"),
              *string_instance("xratio", "d_vbg", "d_t")]
-    rows = []
-    for seed in range(1, count + 1):
+
+    def one(seed):
         seeded = re.sub(r"seed=\d+", f"seed={seed}", header)
         text = runner.deck("mismatch", params, lines, header=seeded)
         printed = runner.run("mismatch", text, tag=f"mismatch_{seed}")
         row = runner.points(printed, "sample_point", 8)[0]
         if row[7] > STARTUP_OFF_V:
             raise BenchError(f"mismatch sample {seed} has no working state")
-        rows.append(row)
+        return row
+
+    # Samples are independent runs, so a few share the cores that the
+    # other corners leave free
+    with ThreadPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
+        rows = list(pool.map(one, range(1, count + 1)))
     data = np.array(rows)
 
     def relative(column):

@@ -192,3 +192,61 @@ def test_waveforms_of_the_wrong_shape_fail():
         trim.from_waveforms(time, vref[:-1], pins)
     with pytest.raises(trim.TrimError):
         trim.from_waveforms(time, vref, 0 * pins)
+
+
+# Search by windows
+class Reader:
+    """A die whose VREF is a line of the code, read a window at a time."""
+
+    def __init__(self, offset):
+        self.offset = offset
+        self.windows = []
+
+    def __call__(self, codes):
+        self.windows.append(codes)
+        return trim.sweep(codes, [1.2 + self.offset + 1.09e-3 * code for code in codes])
+
+
+def test_prediction_from_the_untrimmed_value():
+    assert trim.predicted_code(1.19, 1.202, 1.09e-3) == 11
+    assert trim.predicted_code(1.21, 1.2, 1.09e-3) == -9
+    assert trim.predicted_code(1.0, 1.2, 1.09e-3) == 63
+    with pytest.raises(trim.TrimError):
+        trim.predicted_code(1.2, 1.2, 0.0)
+
+
+def test_window_stays_in_the_code_range():
+    assert trim.window(0, 4) == list(range(-4, 5))
+    assert trim.window(62, 4) == list(range(58, 64))
+    assert trim.window(-63, 4) == list(range(-64, -58))
+
+
+def test_search_finds_the_nearest_code_in_one_window():
+    reader = Reader(offset=-10.3e-3)
+    code, measured = trim.search(reader, 1.202, centre=11)
+    assert code == 11
+    assert len(reader.windows) == 1 and measured.codes.size == 9
+
+
+def test_search_moves_a_window_that_missed():
+    for offset, expected in ((-20e-3, 20), (25e-3, -21)):
+        reader = Reader(offset)
+        code, _ = trim.search(reader, 1.202, centre=0)
+        assert code == expected
+        assert len(reader.windows) == 2
+
+
+def test_search_stops_at_the_end_of_the_range():
+    reader = Reader(offset=-0.2)
+    code, _ = trim.search(reader, 1.202, centre=60)
+    assert code == 63
+
+
+def test_search_gives_up_after_its_rounds():
+    with pytest.raises(trim.TrimError):
+        trim.search(Reader(offset=-60e-3), 1.202, centre=0, half=2, rounds=1)
+
+
+def test_search_refuses_a_reader_that_skips_codes():
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda codes: trim.sweep(codes[:-1], [1.2 + 1e-3 * c for c in codes[:-1]]), 1.2, centre=0)

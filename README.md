@@ -1,63 +1,85 @@
 # Ankor
 
-Ankor is an untrimmed 1.2 V bandgap voltage reference IP on SKY130 for
+Ankor is a 1.2 V bandgap voltage reference IP on SKY130 for
 power-management chips. It runs from a 2.7 to 3.6 V rail over -40 to 125 C,
-drives a 10 pF MOS gate load, and draws 20.7 uA at tt (section 2). Its
-output error before trim is budgeted at 36 mV of 3-sigma mismatch spread
-plus 20 mV of corner shift, which one chip-level trim code covers.
+drives a 10 pF MOS gate load, and draws about 20 uA at tt (section 2). It
+starts untrimmed at 1.200 V, with an output error before trim budgeted at
+36 mV of 3-sigma mismatch spread plus 20 mV of corner shift. One
+chip-level trim code, loaded later through seven pins at logic levels,
+then brings VREF within a few millivolts of 1.200 V over temperature.
 
 The core is an emitter-side Kuijk loop with a 1:8 pair of substrate PNPs and
 res_high_po ratio resistors. A PMOS-input folded cascode amplifier with
-1400 um2 input devices holds the loop's offset to 0.605 mV sigma at tt
-over 300 mismatch samples (section 2.3), and a native NMOS follower drives
-the core. A res_high_po divider scales the bandgap voltage (VBG, 1.233 V at
-tt) to VREF at 1.200 V. A constant-Vgs/R bias on res_xhigh_po feeds the
-amplifier, and a resistor-fed start-up wakes the bias and the core, holds
-the amplifier's mirror gate near its working level, and then turns itself
-off. The amplifier, the PNP array and the ratio resistors are drawn, and
-every whole-reference figure is simulated on their extracted netlists. An
-error model of the core (`ankor/model.py`), built from block runs at the
-same corner, agrees with the transistors' VREF within 0.01 mV at every
+1400 um2 input devices holds the loop's offset near 0.59 mV sigma at tt
+(section 2.4), and a native NMOS follower drives the core. A pair of
+res_high_po resistors Rp from A and from B to VSS scales the bandgap
+voltage VBG to 1.30 V, so that a trim string below it can reach 1.200 V
+from any die in the untrimmed window. VREF is taken from one of the
+string's 128 taps through a tree of native NMOS switches, whose code comes
+from the pins TRIM0 to TRIM6 through level shifters from the logic supply
+VDDL to VDD. With VDDL absent or the code at 0, the untrimmed tap is
+selected. A constant-Vgs/R bias on res_xhigh_po feeds the amplifier, and a
+resistor-fed start-up wakes the bias and the core, lifts the follower gate
+only until the core conducts, and then turns itself off. The amplifier, the
+PNP array and the core resistors are drawn, and every whole-reference
+figure is simulated on their extracted netlists. An error model of the core
+and the string (`ankor/model.py`), built from block runs at the same
+corner, agrees with the transistors' VREF within 0.1 mV at every code and
 corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
-    VDD ──┬──────────────┬─────────────────────────┬───────────────┐
-          │              │                         │               │
-       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐     │
-       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │     │
-       └──┬───┘          │ folded      │           └────┬─────┘     │
-          │   ┌─────────►│ cascode     │                │ VBG ──────┼──► divider ─► VREF (10 pF gate load)
-       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐  │
-       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │  │
-       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │  │
-       lifts PB, VG  │                     │     │ R2: VBG to B  │  │
-       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │  │
-       VBG           │                     B ◄───┤               │  │
-                     │                           └──────┬────────┘  │
-                  ┌──┴───────────────┐                  │ EB        │
-                  │ pnp_array [drawn]│◄─────────────────┘           │
-                  │ Q1 centre, Q2 x8 │                              │
-                  └──────┬───────────┘                              │
-    VSS ─────────────────┴──────────────────────────────────────────┘
+    VDD ──┬──────────────┬─────────────────────────┬──────────────────────────────────────┐
+          │              │                         │                                      │
+       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐                            │
+       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │                            │
+       └──┬───┘          │ folded      │           └────┬─────┘                            │
+          │   ┌─────────►│ cascode     │                │ VBG ──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
+       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐                   ▲ S0..S6, SB0..SB6
+       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │           ┌───────┴────────┐
+       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │           │ shifter x7     │◄── VDDL
+       lifts PB, VG  │                     │     │ R2: VBG to B  │           │ VDDL to VDD    │◄── TRIM0..TRIM6
+       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │           └────────────────┘
+       VBG           │                     B ◄───┤ Rp: A, B to VSS│
+                     │                           └──────┬────────┘
+                  ┌──┴───────────────┐                  │ EB
+                  │ pnp_array [drawn]│◄─────────────────┘
+                  │ Q1 centre, Q2 x8,│
+                  │ 16 dummies       │
+                  └──────┬───────────┘
+    VSS ─────────────────┴────────────────────────────────────────────────────────────────
 
 The cells are hand-written SPICE subcircuits in `ip/`, except `rnet.sp` and
-`divider.sp`, which `ip/resistors.py` writes. The top `ip/ankor.sp` wires
-them with estimated wire loads for the routing between cells. The cells
-marked drawn have a Magic script each in `layout/`.
+`string.sp`, which `ip/resistors.py` writes, and `tree.sp`, which
+`ip/tree.py` writes. The top `ip/ankor.sp` wires them with estimated wire
+loads for the routing between cells. The cells marked drawn have a Magic
+script each in `layout/`. The string, the tree and the shifters are not
+drawn yet.
+
+The top subcircuit `ankor` has the pins below.
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD | supply | 2.7 to 3.6 V |
+| VSS | ground | substrate and PNP collectors |
+| VREF | output | 1.2 V reference, for MOS gates only (no DC load) |
+| VDDL | supply | logic supply of the code pins, 1.62 to 1.98 V, or 0 V while absent |
+| TRIM0 to TRIM6 | inputs at VDDL levels | trim code, two's complement, TRIM6 the sign; code 0 is the untrimmed tap, a positive code raises VREF by about 1.09 mV a step |
 
 The table lists each cell with its ports.
 
 | Cell | Ports | Content |
 |---|---|---|
-| ankor | VDD VSS VREF | top level |
+| ankor | VDD VSS VREF VDDL TRIM0..TRIM6 | top level |
 | bias | VDD VSS PB PC NB NC | Vgs/R reference on 700 kOhm of res_xhigh_po_0p35, 1 uA, NB leg at 2 IB, PC leg, wide-swing NC leg |
-| startup | VDD VSS PB VG NB VBG START | 4 MOhm feed, PB and VG injectors, series release on NB and 0.95 VBG |
-| amp | VDD VSS INP INN OUT PB PC NB NC START | PMOS-input folded cascode, START pull on the mirror gate, two 30 x 27.5 um MIM units to VSS (3.3 pF) |
+| startup | VDD VSS PB VG NB VBG START | 4 MOhm feed, PB wake limited to about 1 uA, VG lift that stops once 0.95 VBG passes a threshold, series release on NB and 0.95 VBG |
+| amp | VDD VSS INP INN OUT PB PC NB NC START | PMOS-input folded cascode, NB-limited START pull on the mirror gate, two 30 x 27.5 um MIM units to VSS (3.3 pF) |
 | follower | VDD VG VBG VSS | two nfet_05v0_nvt, W/L 100 in all |
-| pnp_array | EA EB VSS | nine pnp_05v5_W3p40L3p40, Q1 at the centre |
-| rnet | VBG A B EB VSS | R1 = R2 = 9.725 R3, res_high_po_1p41 units of l = 46 um |
-| divider | VBG VREF VSS | 1 over 36 units, VREF = 36/37 VBG |
+| pnp_array | EA EB VSS | 5 by 5 pnp_05v5_W3p40L3p40, Q1 at the centre, eight Q2 around it, a ring of 16 dummies |
+| rnet | VBG A B EB VSS | R1 = R2 = 10.234 R3 of res_high_po_1p41 (units of l = 46 um, trims split at the row's ends), Rp of 20 res_high_po_0p35 units of l = 202 um from A and from B |
+| string | VBG T0..T127 VSS | 52 long units below T0, 127 res_high_po_5p73 fine units of l = 8.31 um, one unit and a segment above T127, about 2 uA |
+| tree | T0..T127 S0..S6 SB0..SB6 VREF VSS | binary tree of 254 native NMOS switches, w=2 l=1 |
+| shifter | VDD VDDL VSS IN OUT OUTB | VDDL-to-VDD latch with a defined low side, one per code bit |
 
 ## 2. Results
 
