@@ -208,7 +208,11 @@ P-1 to P-5 from a review of the plan for the trimmed reference.
        ff_hot, because START follows VDD, the lift follower takes VG near
        2 V and the amplifier's mirror sources while its gate lags.
      - high
-     - See the start-up repair in the design failures, section 1.
+     - The lift's gate is driven from START through an inverter on the
+       0.95 VBG tap, so the lift stops once the core conducts; 1 MOhm under
+       the wake device holds its pull near 1 uA; the amplifier's START pull
+       is a switch under an NB-mirrored current of about IB (design
+       failures, section 1.6).
      - Rows ``ramp_overshoot`` and ``ramp_settle`` (top_ramp at 1 us,
        10 us and 1 ms ramps, every corner).
    * - T-2

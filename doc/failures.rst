@@ -376,3 +376,20 @@ number of microvolts (1.305 mV exactly). The sweep now writes VREF and the
 seven code pins to its raw file, and ``ankor.trim.from_waveforms`` finds
 each code from the pin voltages and averages VREF over its last
 microsecond in double precision.
+
+5.9 A trim search that read every code
+--------------------------------------
+
+The trim bench first swept all 128 codes at 27 C on every sample and then
+powered the trimmed reference up at nine temperatures. Its 33 runs took
+6733 s of the first whole CI run, which then lasted 32 minutes. The same
+run failed the trimmed row at ss_cold, where the curve's 27 C point and the
+sweep's value at the chosen code differed by 57 uV against a same-sample
+check of 50 uV. The sweep reads a code 5 us after the last change of the
+pins and the curve 45 us after a power-up, so a few tens of microvolts
+between them are settling and not another sample. The search now reads the
+untrimmed VREF, guesses the code from a nominal step of 1.09 mV, and reads
+nine codes around the guess (``ankor.trim.search``), moving the window if
+the nearest code lies on its edge. The curve has seven temperatures, and
+the same-sample check allows 0.2 mV, a fifth of a step, against about
+10 mV between two samples.
