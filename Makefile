@@ -9,7 +9,7 @@ CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep trim-target test pytest signoff clean
+.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep trim-target trim-plots test pytest signoff clean
 
 all: characterise
 
@@ -36,6 +36,10 @@ model-sweep: layout
 # Trim target from the model's nominal tt curve, into ankor/trim_target.json
 trim-target: layout
 	$(PYTHON) bench/trim_target.py
+
+# Trim, code and ramp curves from the last signoff run of ankor.toml
+trim-plots:
+	$(PYTHON) bench/trim_plots.py
 
 # Drawn core, GDS into build/gds
 # Magic exits 0 even when a script stops half way, so the GDS is checked.
