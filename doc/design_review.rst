@@ -333,6 +333,20 @@ schematic unless said otherwise. The table gives each run and what it showed.
        law of tt, against 0.009 mV with its own corner's law, so the
        row ``model`` (3 mV) needs the PNP run at the same corner.
 
+   * - T-1
+     - top_ramp at every corner with ramps of 1 us, 10 us and 1 ms,
+       before and after the start-up repair (``signoff sim``, extracted
+       core).
+     - Before, 674 mV over the final value at ff_hot with a 1 us ramp and
+       288 mV at tt. After, at most 0.36 mV anywhere, and settled to 1 %
+       at most 17.3 us after the ramp's end (CI run of commit a7d1caa).
+   * - T-6
+     - top_tc at tt on the schematic with the scaled core, R1's two trim
+       halves at 5, 8.5, 9.85, 10.8, 12, 14 and 18 um.
+     - 29.2, 23.3, 21.2, 22.0, 23.7, 26.7 and 33.1 ppm/C; 9.85 um was kept.
+       With Rp units of l=210 um the untrimmed tap gave 1.1985 V at tt,
+       with 202 um 1.1999 V (top_tran, extracted core).
+
 3. Departures from the plan
 ===========================
 
@@ -347,14 +361,27 @@ The table lists each departure and its reason.
      - Plan
      - Built, and why
    * - K = R1 / R3
-     - 9.8 to 10
-     - 9.725 at 27 C (19 units and one 20 um segment over 2 units of
+     - 9.8 to 10, then about K (1 + R1/Rp) with the scaled core
+     - 10.234 at 27 C (20 units and two 9.85 um halves over 2 units of
        res_high_po_1p41 at l=46), the flattest VREF at tt with the kit's
-       PNP and resistor coefficients.
-   * - Divider
-     - 1 over 32 units, 3.7 uA
-     - 1 over 36 units, 3.1 uA, because VBG at tt is 1.233 V; VREF is
-       1.2000 V at tt.
+       PNP and resistor coefficients and R1/Rp of about 0.055.
+   * - Divider, then the trim string
+     - A tap of 0.970 on VBG; later a string of about 2 uA with 5.73 um
+       fine units about 8 um long
+     - The divider is gone. The string's fine units are l=8.31 um, because
+       the kit's res_high_po model holds one head, not one at each end
+       (design failures, section 5.1).
+   * - Tree switches
+     - nfet_g5v0d10v5 of w=8 l=1, or native
+     - Native nfet_05v0_nvt of w=2 l=1, because the 5 V switches' junction
+       leakage moved VREF by 0.73 to 1.40 mV at ff_hot (design failures,
+       section 5.2).
+   * - Trim search
+     - Every code read, then the nearest kept
+     - The untrimmed VREF gives a first guess, nine codes around it are
+       read, and the window moves if the nearest code is on its edge, so
+       that 33 searches fit in CI (design failures, section 5.9). The
+       trimmed curve has seven temperatures against top_tc's 34.
    * - Follower VGS
      - 0.05 to 0.3 V above VBG
      - 0.34 V at tt (0.42 V at ss_cold), with W/L 100 at L = 2 um. A
