@@ -5,67 +5,85 @@ Ankor 1.2 V bandgap voltage reference, SKY130
 1. Description
 ==============
 
-Ankor is an untrimmed 1.2 V bandgap voltage reference IP for
+Ankor is a trimmable 1.2 V bandgap voltage reference IP for
 power-management chips on the sky130A PDK. It runs from a 2.7 to 3.6 V
 supply over -40 to 125 C, drives a 10 pF MOS gate load at VREF and draws
-20.7 uA at tt. Before trim its output lies within 36 mV of 3-sigma
-mismatch spread plus 20 mV of corner shift, which one chip-level trim code
-covers.
+20.0 uA at tt. It powers up untrimmed within 36 mV of 3-sigma mismatch
+spread plus 20 mV of corner shift around 1.200 V. One trim code on seven
+pins, found once at 27 C, then holds VREF within 6 mV of 1.200 V from -40
+to 125 C.
 
 The core is an emitter-side Kuijk loop around a 1:8 pair of substrate PNPs
-(pnp_05v5) with res_high_po ratio resistors. A PMOS-input folded cascode
-amplifier with large input and load devices holds the loop's offset low,
-and a native NMOS source follower drives the core. A res_high_po divider
-scales the bandgap voltage VBG (1.233 V at tt) to VREF. A constant-Vgs/R
-bias on res_xhigh_po feeds the amplifier, and a resistor-fed start-up wakes
-the bias and the core and then turns itself off. The amplifier, the PNP
-array and the ratio resistors are drawn in Magic, and every figure of the
-whole reference below is simulated on their extracted netlists unless it
-says otherwise.
+(pnp_05v5) with res_high_po ratio resistors, R1/R3 = 10.234. A pair of
+resistors Rp from A and from B to VSS scales the bandgap voltage VBG to
+1.300 V at tt. A PMOS-input folded cascode amplifier with large input and
+load devices holds the loop's offset low, and a native NMOS source follower
+drives the core. VREF is taken from one of the 128 taps of a res_high_po
+string on VBG through a binary tree of 254 native NMOS switches. Seven level
+shifters take the code pins TRIM0 to TRIM6 from the logic supply VDDL to
+VDD and drive the tree. A constant-Vgs/R bias on res_xhigh_po feeds the
+amplifier, and a resistor-fed start-up wakes the bias and the core, lifts
+the follower gate only until the core conducts, and then turns itself off.
+
+The string holds 52 long units (res_high_po_1p41, l = 46 um) below T0, 127
+fine units (res_high_po_5p73, l = 8.31 um) from T0 to T127, and one long
+unit and a 20 um segment above T127, and it draws about 2 uA. Code 0
+selects T64, 0.9231 of VBG. The amplifier, the PNP array and the core
+resistors are drawn in Magic. The string, the tree and the shifters are
+not drawn yet.
 
 1.1 Block diagram
 -----------------
 
 ::
 
-    VDD ──┬──────────────┬─────────────────────────┬───────────────┐
-          │              │                         │               │
-       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐     │
-       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │     │
-       └──┬───┘          │ folded      │           └────┬─────┘     │
-          │   ┌─────────►│ cascode     │                │ VBG ──────┼──► divider ─► VREF
-       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐  │
-       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │  │
-       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │  │
-                     │                     │     │ R2: VBG to B  │  │
-                     A ◄───────────────────┼─────┤ R3: B to EB   │  │
-                     │                     B ◄───┤               │  │
-                  ┌──┴───────────────┐           └──────┬────────┘  │
-                  │ pnp_array [drawn]│◄─────────────────┘ EB        │
-                  │ Q1 centre, Q2 x8 │                              │
-                  └──────┬───────────┘                              │
-    VSS ─────────────────┴──────────────────────────────────────────┘
+    VDD ──┬──────────────┬─────────────────────────┬──────────────────────────────────────┐
+          │              │                         │                                      │
+       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐                            │
+       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │                            │
+       └──┬───┘          │ folded      │           └────┬─────┘                            │
+          │   ┌─────────►│ cascode     │                │ VBG ──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
+       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐                   ▲ S0..S6, SB0..SB6
+       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │           ┌───────┴────────┐
+       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │           │ shifter x7     │◄── VDDL
+       lifts PB, VG  │                     │     │ R2: VBG to B  │           │ VDDL to VDD    │◄── TRIM0..TRIM6
+       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │           └────────────────┘
+       VBG           │                     B ◄───┤ Rp: A, B to VSS│
+                     │                           └──────┬────────┘
+                  ┌──┴───────────────┐                  │ EB
+                  │ pnp_array [drawn]│◄─────────────────┘
+                  │ Q1 centre, Q2 x8,│
+                  │ 16 dummies       │
+                  └──────┬───────────┘
+    VSS ─────────────────┴────────────────────────────────────────────────────────────────
 
 1.2 Sources of the figures
 --------------------------
 
 Every figure names its source. *Extracted* figures come from ngspice with
 the drawn cells (amp, pnp_array, rnet) as Magic extracts them and the other
-cells as schematics. *Schematic* figures have every cell as a schematic.
-*Model* figures come from the error model (``ankor/model.py``), whose
-parameters are block simulations at the same corner. Unless a table says
-otherwise, a figure is from the CI run of commit 9949ead (``bash .ci/run``
-in a clean clone with an empty HOME, 2026-12-25), read from that run's
-``build/signoff/ankor/spec/values.csv``.
+cells, the string, the tree and the shifters among them, as schematics.
+*Schematic* figures have every cell as a schematic. *Model* figures come
+from the error model (``ankor/model.py``), whose parameters are block
+simulations at the same corner. Unless a table says otherwise, a figure is
+extracted and comes from the CI run of commit a7d1caa (``bash .ci/run`` in
+a clean clone with an empty HOME, 2026-12-25), read from that run's
+``build/signoff/ankor/spec/values.csv`` or, where no row holds it, from the
+bench's log in the same run folder. signoff labels every figure of that
+file "schematic", because the top level is a schematic, and each run's
+``cells.spice`` shows amp, pnp_array and rnet as extracted by Magic.
+
+Every figure is untrimmed, at code 0 with the code pins driven from VDDL,
+unless it names a code or a trim.
 
 2. Pins
 =======
 
-The subcircuit ``ankor`` in ``ip/ankor.sp`` has three pins.
+The subcircuit ``ankor`` in ``ip/ankor.sp`` has the pins below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 70
+   :widths: 18 20 62
 
    * - Pin
      - Type
@@ -79,6 +97,22 @@ The subcircuit ``ankor`` in ``ip/ankor.sp`` has three pins.
    * - VREF
      - output
      - 1.2 V reference, for MOS gates only (no DC load)
+   * - VDDL
+     - supply
+     - logic supply of the code pins, 1.62 to 1.98 V, or 0 V while absent
+   * - TRIM0 to TRIM5
+     - inputs at VDDL levels
+     - code bits 0 (least significant) to 5
+   * - TRIM6
+     - input at VDDL levels
+     - code sign bit
+
+The code is two's complement and selects tap T(code + 64). It runs from
+-64 (TRIM6 high, the others low) to +63 (TRIM6 low, the others high).
+Code 0, with every pin low, selects the untrimmed tap T64, and each step
+up raises VREF by about 1.09 mV. With VDDL at 0 V every shifter output is
+low whatever the pins, so code 0 is selected. The code pins have no pull
+device and must be driven while VDDL is up.
 
 3. Operating conditions
 =======================
@@ -92,133 +126,152 @@ are those of every table in this datasheet.
 
    * - Condition
      - Range
-   * - Supply
-     - 2.7 to 3.6 V; start-up is simulated after a 10 us ramp from 0 V
+   * - Supply VDD
+     - 2.7 to 3.6 V, with start-up simulated after a 10 us ramp from 0 V
+       and after ramps of 1 us, 10 us and 1 ms
+   * - Logic supply VDDL
+     - 1.62 to 1.98 V, or absent (0 V)
    * - Temperature
      - -40 to 125 C
    * - Load at VREF
      - 10 pF of MOS gate
+   * - Trim
+     - one code, found at 27 C
    * - Corner tt
-     - tt devices, 3.3 V, 27 C, typical resistors and capacitors
+     - tt devices, 3.3 V, VDDL 1.8 V, 27 C, typical resistors and
+       capacitors
    * - Corner ss_cold
-     - ss devices, 2.7 V, -40 C, high resistors and capacitors
+     - ss devices, 2.7 V, VDDL 1.62 V, -40 C, high resistors and
+       capacitors
    * - Corner ff_hot
-     - ff devices, 3.6 V, 125 C, low resistors and capacitors
+     - ff devices, 3.6 V, VDDL 1.98 V, 125 C, low resistors and
+       capacitors
 
 4. Electrical characteristics
 =============================
 
 The table below gives the specification's rows at the three corners,
-before any trim, with nominal matching unless it names samples. The limits
-are the specification's. Rows marked stretch gate nothing.
+untrimmed, with nominal matching unless it names samples. Every figure is
+extracted except the model row. The limits are the specification's, and
+rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 40 15 15 15 15
 
    * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Source
    * - Output voltage VREF (V)
      - 1.144 to 1.256
-     - 1.2000
-     - 1.1969
-     - 1.1958
-     - extracted
+     - 1.1999
+     - 1.1978
+     - 1.1950
+   * - VREF with VDDL at 0 V (V)
+     - 1.144 to 1.256
+     - 1.1999
+     - 1.1978
+     - 1.1950
    * - Shift from the tt value (mV)
      - at most 20
      -
-     - -3.1
-     - -4.2
-     - extracted
+     - -2.2
+     - -4.9
    * - Box-method TC, -40 to 125 C (ppm/C)
      - at most 50
-     - 21.34
-     - 21.98
-     - 22.09
-     - extracted
+     - 21.51
+     - 24.23
+     - 22.04
    * - Mean and 3 sigma under mismatch, 30 samples (mV)
      - 1144 to 1256
-     - 1183.8 to 1223.0
-     - 1180.3 to 1220.1
-     - 1179.5 to 1219.7
-     - extracted
+     - 1180.9 to 1221.2
+     - 1178.6 to 1219.3
+     - 1175.5 to 1216.3
    * - Output sigma under mismatch, 30 samples (mV)
      - at most 12
-     - 6.53
+     - 6.72
      -
      -
-     - extracted
    * - Amplifier input offset sigma, 30 samples (mV)
      - at most 0.8
-     - 0.578
+     - 0.562
      -
      -
-     - extracted
    * - PSRR at DC (dB)
      - at least 45
-     - 81.8
-     - 80.3
-     - 65.9
-     - extracted
+     - 81.7
+     - 80.1
+     - 65.7
    * - PSRR at 100 kHz (dB), stretch
      - at least 30
-     - 36.1
-     - 36.9
-     - 34.4
-     - extracted
+     - 31.0
+     - 31.0
+     - 30.5
    * - Loop phase margin (deg)
      - at least 55
      - 82.1
-     - 81.9
+     - 82.2
      - 81.8
-     - extracted
    * - Start-up and settling to 1 % after a 10 us ramp (us)
      - at most 50
-     - 15.0
-     - 10.8
-     - 18.0
-     - extracted
+     - 18.8
+     - 18.4
+     - 21.6
    * - The same with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and
        3.6 V, slowest of eight (us)
      - at most 50
-     - 22.6
-     - 25.8
-     - 19.5
-     - extracted
+     - 27.4
+     - 31.3
+     - 23.6
+   * - VREF over its final value after a 1 us, 10 us and 1 ms ramp,
+       largest of three (mV)
+     - at most 60
+     - 0.23
+     - 0.36
+     - 0.30
+   * - Settling to 1 % after the ramp's end, slowest of three (us)
+     - at most 50
+     - 14.4
+     - 13.1
+     - 17.3
    * - Supply current (uA)
      - at most 40
-     - 20.71
+     - 20.01
      -
      -
-     - extracted
    * - Output noise, 10 Hz to 100 kHz (uVrms), stretch
      - at most 200
-     - 191.4
-     - 173.8
-     - 220.7 (missed)
-     - extracted
-   * - Model VREF less the transistors' (mV)
-     - at most 3
-     - -0.0009
-     - -0.0025
-     - 0.0093
-     - model and extracted
+     - 186.8
+     - 170.1
+     - 214.8 (missed)
+   * - Model VREF less the transistors' (mV), model
+     - -3 to 3
+     - 0.025
+     - 0.028
+     - 0.083
 
-The run ended ``SIGNOFF PASS``. The noise stretch row misses at ff_hot,
-where the amplifier dominates (section 8). The worst corner with every cell
-as a schematic (``signoff sim --schematic`` on commit 3a7f005, whose cells
-are those of commit 9949ead) gives TC 22.08 ppm/C, PSRR at DC 66.1 dB,
-phase margin 81.5 degrees and offset sigma 0.422 mV over 30 samples.
+The run ended ``SIGNOFF PASS`` on all four configurations (amp, ankor,
+pnp_array and rnet) in 22 minutes. The noise stretch row misses at ff_hot,
+where the amplifier gives 174.4 of the 214.8 uVrms (section 9). PSRR at
+100 kHz, also a stretch row, is met with 0.5 dB to spare at ff_hot.
+top_tran also prints the supply current at ss_cold (18.4 uA) and ff_hot
+(20.9 uA), which no row judges. The trim rows are in section 6.
+
+The same run applied each planted fault and saw the row it names fail.
+With the start-up's wake device on NB, row ``startup`` reads 150 us at
+every corner, the run's length, because VREF never settles inside the
+untrimmed window. With one Q2 emitter strapped to the base ring, row
+``model`` misses by 27.0 to 46.4 mV at the three corners, because the
+transistors' VREF falls while the model keeps the design's 1 to 8.
 
 5. Untrimmed error budget
 =========================
 
 The output error before trim has a mismatch part and a corner part. The
-table sets the measured parts beside the budget that one trim code covers.
+table sets the measured parts beside the budget that the trim range
+covers.
 
 .. list-table::
    :header-rows: 1
@@ -230,23 +283,29 @@ table sets the measured parts beside the budget that one trim code covers.
      - Source
    * - 3 sigma of mismatch at tt
      - 36
-     - 19.6 from 30 samples (CI), 21.3 from 300 samples (``make mismatch``)
+     - 20.2 from 30 samples (CI), 20.3 from 300 samples (``make
+       mismatch``)
      - extracted
    * - 3 sigma of mismatch at tt, model
      - 36
-     - 21.2 from 10,000 dice (``make model-sweep``)
+     - 19.1 from 10,000 dice (``make model-sweep``)
      - model
    * - Corner shift, largest
      - 20
-     - 4.2 (ff_hot)
+     - 4.9 (ff_hot)
      - extracted
 
+The 300-sample record (``mismatch.rst``) is the run of commit 4cc4853,
+and the model sweep (``model_sweep.rst``) is the run of commit 2bad7eb.
+Both commits hold the cells and the top_mc bench of a7d1caa; between
+4cc4853 and 2bad7eb ``bench/model.py`` changed only to run its block
+samples three at a time.
+
 The error model decomposes the mismatch part. Each block (the amplifier
-with its bias and follower, the PNP pair, the core resistors and the
-divider) was simulated with fixed-seed mismatch at tt, and the model
-propagates each block sigma to VREF through its own equations. The table
-is from ``make model-sweep`` (``model_sweep.rst``), with 300 block
-samples.
+with its bias and follower, the PNP pair, the core resistors, the Rp pair
+and the string) was simulated with fixed-seed mismatch at tt, and the
+model propagates each block sigma to VREF through its own equations. The
+table is from ``model_sweep.rst``, with 300 block samples.
 
 .. list-table::
    :header-rows: 1
@@ -257,52 +316,61 @@ samples.
      - Sensitivity of VREF
      - Sigma of VREF (mV)
    * - Amplifier input offset
-     - 0.605 mV
-     - -11.46 mV/mV
-     - 6.93
+     - 0.552 mV
+     - -11.45 mV/mV
+     - 6.32
    * - Q1 against the Q2 units, delta-VBE
      - 0.068 mV
-     - 10.92 mV/mV
-     - 0.74
+     - 10.91 mV/mV
+     - 0.75
    * - R3
-     - 0.192 %
-     - -5.42 mV/%
-     - 1.04
+     - 0.188 %
+     - -5.41 mV/%
+     - 1.02
    * - R2
-     - 0.061 %
-     - 8.02 mV/%
+     - 0.058 %
+     - 8.57 mV/%
      - 0.49
    * - R1
-     - 0.060 %
-     - -2.87 mV/%
-     - 0.17
-   * - Divider, Rb against Ra
-     - 0.272 %
-     - 0.32 mV/%
+     - 0.059 %
+     - -3.07 mV/%
+     - 0.18
+   * - Rp from A against Rp from B
+     - 0.073 %
+     - 0.20 mV/%
+     - 0.02
+   * - String tap ratio at code 0
+     - 0.0072 %
+     - 12.0 mV/%
      - 0.09
    * - All, in power
      -
      -
-     - 7.07
+     - 6.46
    * - 10,000 dice solved in full
      -
      -
-     - 7.06
+     - 6.36
    * - Transistors, 300 samples (``make mismatch``)
      -
      -
-     - 7.11
+     - 6.76
 
 The amplifier's offset dominates, because the loop multiplies it by about
-11.5 on its way to VREF. Drawing 10,000 dice through the full model gives the
-distribution of the figure below, beside the 300 transistor samples of
-``make mismatch``.
+11.5 on its way to VREF. The model's sigma lies 6 % below the transistors'
+record, inside that record's 95 % interval of 6.26 to 7.35 mV. The block
+run reads the offset sigma as 0.552 mV, against 0.589 mV in the whole
+reference (``mismatch.rst``), and scaled to 0.589 mV the offset term alone
+would be 6.74 mV. Drawing 10,000 dice through the full model gives the
+distribution of the figure below, beside the 300 transistor samples. The
+figure was drawn by ``python3 bench/datasheet.py`` from those two records.
 
 .. image:: mismatch_histogram.png
 
 The model and its agreement with the transistors at each corner are in the
-table below, from the same CI run. The model's VREF is compared with its
-bench's own run of the whole reference, made as top_tran makes it.
+table below, from bench ``model`` in the CI run. The model's VREF is
+compared with its bench's own run of the whole reference, made as top_tran
+makes it.
 
 .. list-table::
    :header-rows: 1
@@ -313,80 +381,392 @@ bench's own run of the whole reference, made as top_tran makes it.
      - ss_cold
      - ff_hot
    * - Model VREF (V)
-     - 1.200029
-     - 1.196917
-     - 1.195819
+     - 1.199935
+     - 1.197778
+     - 1.195053
    * - Transistors' VREF, the bench's own run (V)
-     - 1.200030
-     - 1.196920
-     - 1.195810
+     - 1.199910
+     - 1.197750
+     - 1.194970
    * - Model less transistors (mV)
-     - -0.0009
-     - -0.0025
-     - 0.0093
+     - 0.025
+     - 0.028
+     - 0.083
+   * - Model less transistors, worst of the 128 codes (mV)
+     - 0.032 (code -26)
+     - 0.039 (code -38)
+     - 0.097 (code -36)
    * - Model box-method TC (ppm/C)
-     - 21.36
-     - 21.98
-     - 22.11
+     - 21.22
+     - 23.90
+     - 22.04
    * - Transistors' TC, top_tc (ppm/C)
-     - 21.34
-     - 21.98
-     - 22.09
+     - 21.51
+     - 24.23
+     - 22.04
    * - Model VBG (V)
-     - 1.2334
-     - 1.2302
-     - 1.2290
+     - 1.2999
+     - 1.2980
+     - 1.2941
    * - Core current in each leg (uA)
      - 2.51
      - 1.77
      - 3.66
    * - Amplifier's input difference at the loop's levels (uV)
-     - -2.8
-     - 2.8
-     - -44.6
+     - -3.2
+     - 2.4
+     - -44.0
    * - Amplifier and follower gain to VBG (dB)
-     - 97.2
-     - 98.6
+     - 97.3
+     - 98.5
      - 84.5
    * - Model output sigma, 30 block samples (mV)
-     - 6.78
-     - 6.82
-     - 7.16
+     - 6.77
+     - 6.86
+     - 6.96
 
 The model holds the PNP's VBE(I, T) from a run at the same corner, because
-the kit's resistor corner also moves the PNP's saturation current. Solved at
-ff_hot with the PNP law of tt instead, it misses by 6.27 mV
-(``model_sweep.rst``), more than the 3 mV that the row allows. A slip in
-the drawn PNP array that leaves one Q2 emitter on the base ring (a planted
-fault of the CI run) moves the transistors' VREF and not the model, and the
-model row then misses by 27.0 to 46.3 mV at the three corners.
+the kit's resistor corner also moves the PNP's saturation current. Solved
+at ff_hot with the PNP law of tt instead, it misses by 6.34 mV
+(``model_sweep.rst``), more than the 3 mV that the row allows.
 
-6. Temperature behaviour
+6. Trim
+=======
+
+6.1 Codes
+---------
+
+The table gives some of the codes with their pins, most significant first,
+and VREF at tt. top_codes drives all 128 codes through the pins in turn,
+from -64 up, holds each for 5 us and reads VREF over the last microsecond
+of each hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 15 40
+
+   * - Code
+     - TRIM6 to TRIM0
+     - Tap
+     - VREF at tt (V)
+   * - -64
+     - 1000000
+     - T0
+     - 1.130391
+   * - -63
+     - 1000001
+     - T1
+     - 1.131473
+   * - -32
+     - 1100000
+     - T32
+     - 1.165141
+   * - -1
+     - 1111111
+     - T63
+     - 1.198827
+   * - 0
+     - 0000000
+     - T64
+     - 1.199911
+   * - +1
+     - 0000001
+     - T65
+     - 1.200999
+   * - +2
+     - 0000010
+     - T66
+     - 1.202079
+   * - +32
+     - 0100000
+     - T96
+     - 1.234681
+   * - +63
+     - 0111111
+     - T127
+     - 1.268379
+
+The steps average 1.087 mV at tt, 1.092 mV at ss_cold and 1.074 mV at
+ff_hot. The figure shows VREF and the step at every code and corner, drawn
+by ``bench/trim_plots.py`` from the CI run.
+
+.. image:: trim_codes.png
+
+6.2 Trim characteristics
+------------------------
+
+The table gives the trim rows at the three corners. The code reaches the
+reference through its pins, driven to VDDL or VSS through 1 kOhm with 5 ns
+edges. The trimmed rows are taken as a tester would trim, at 27 C with each
+corner's process, supply and resistor corner (section 6.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF at code -64 (V)
+     - at most 1.140
+     - 1.1304
+     - 1.1279
+     - 1.1263
+   * - VREF at code +63 (V)
+     - at least 1.260
+     - 1.2684
+     - 1.2666
+     - 1.2626
+   * - Smallest and largest step between neighbouring codes (mV)
+     - 0.3 to 1.2
+     - 1.077 to 1.096
+     - 1.077 to 1.101
+     - 1.061 to 1.085
+   * - Model less transistors, worst of 128 codes (mV), model
+     - at most 0.5
+     - 0.032
+     - 0.039
+     - 0.097
+   * - Trimmed at 27 C, largest distance from 1.200 V over -40 to 125 C
+       (mV)
+     - at most 6
+     - 2.18
+     - 3.24
+     - 2.52
+   * - The same, worst of 30 samples (mV)
+     - at most 6
+     - 4.50
+     -
+     -
+   * - VREF moved by the off switches' leakage, worst of four codes (mV)
+     - at most 0.3
+     - 0.027
+     - 0.030
+     - 0.088
+   * - Shifter output with VDDL at 0 V and its input low (uV)
+     - within 100 mV of VSS
+     - 0.014
+     - 0.011
+     - 0.232
+   * - Highest shifter output while VDD ramps, VDDL at 0 V (mV)
+     - within 100 mV of VSS
+     - 3.7
+     - 4.5
+     - 2.9
+
+Code -64 lies below 1.140 V and code +63 above 1.260 V at every corner, so
+a die anywhere in the untrimmed window of 1.144 to 1.256 V can reach the
+target. At the 15 crossings of the ranges (``crossings.rst``, schematic)
+the steps lie between 1.039 and 1.101 mV, code -64 gives at most 1.128 V
+and code +63 at least 1.262 V. The tree's series resistance from VREF to
+T64 is 17.7 kOhm at tt, 19.2 kOhm at ss_cold and 21.4 kOhm at ff_hot
+(tree_dc). The shifter in its default state draws 0.014 nA from VDD at tt
+and 0.25 nA at ff_hot (shifter_dc).
+
+Two planted faults cover the tree. With the switch of code +20 wired to
+its neighbour's tap, row ``trim_step`` fails at every corner (steps from
+-0.012 to 2.19 mV) and row ``model_trim`` fails at every corner (1.12 to
+1.15 mV), because the model takes its tap ratios from the string's counts.
+
+6.3 Trim target and search
+--------------------------
+
+Every die is trimmed to one target, 1.202034 V at 27 C
+(``ankor/trim_target.json``). The target is 1.200 V plus the offset at
+27 C of the model's nominal tt curve from the midpoint of its extremes
+(Ankor architecture, section 9.5), so that a die with the nominal bow is
+centred on 1.200 V over temperature. That curve runs from 1.195780 to
+1.200002 V and gives 1.199925 V at 27 C. The file was written at commit
+5665de3 with local changes. Solving the model with the parameters of the
+CI run's bench ``model`` at tt gives 1.202020 V, 14 uV lower, which is far
+below a step.
+
+The trim bench runs the search through the pins at 27 C. It reads the
+untrimmed VREF at code 0, guesses the code from a nominal step of
+1.09 mV, reads the nine codes around the guess in one power-up, and keeps
+the code nearest the target. A nearest code on the window's edge moves the
+window. The trimmed reference is then powered up at -40, -10, 27, 45, 70,
+100 and 125 C, and row ``trimmed`` is the largest distance of those seven
+points from 1.200 V. The 27 C point must agree with the window's reading
+of the same code within 0.2 mV, or the bench stops.
+
+The table gives the search in the CI run, nominal at each corner and over
+the 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 10 17 24 16
+
+   * - Run
+     - Untrimmed at 27 C (V)
+     - Code
+     - Trimmed at 27 C (V)
+     - Trimmed, -40 to 125 C (V)
+     - Distance (mV)
+   * - tt
+     - 1.199945
+     - +2
+     - 1.202104
+     - 1.197957 to 1.202184
+     - 2.18 at 45 C
+   * - ss_cold
+     - 1.201526
+     - 0
+     - 1.201524
+     - 1.196763 to 1.201547
+     - 3.24 at 125 C
+   * - ff_hot
+     - 1.198449
+     - +3
+     - 1.201687
+     - 1.197476 to 1.201838
+     - 2.52 at -40 C
+   * - 30 samples at tt
+     - 1.188177 to 1.214672
+     - -11 to +13
+     - 1.201576 to 1.202581
+     - 1.195500 to 1.202677
+     - 2.02 to 4.50
+
+The first guess was kept on 28 of the 30 samples, and on the other two the
+nearest code lay one above it. The trimmed error over the samples has a
+mean of 2.93 mV and a sigma of 0.65 mV.
+
+6.4 Trimmed error
+-----------------
+
+The trimmed error has four terms. The table gives each with its figure and
+the run it comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Term
+     - Figure
+     - Source
+   * - Nominal bow over temperature
+     - the nominal trimmed curve spans 4.23 mV at tt, 4.78 mV at ss_cold
+       and 4.36 mV at ff_hot, so at best it lies within 2.11, 2.39 and
+       2.18 mV of 1.200 V
+     - bench trim, CI
+   * - Half a step
+     - at most 0.55 mV at tt, and the 30 samples' trimmed VREF at 27 C
+       lies -0.46 to +0.55 mV from the target
+     - top_codes and bench trim, CI
+   * - Head drift of the fine units
+     - the fine units' heads have no temperature coefficient, so the taps
+       drift against the long units over -40 to 125 C, by 0.59 mV at
+       code -64 and by at most 0.12 mV at the codes used (-11 to +13)
+     - the model solved with the CI run's tt parameters
+   * - The die's own residue
+     - the 30 samples' trimmed curves span 3.85 to 6.52 mV against
+       4.23 mV nominal, and their midpoints lie -1.26 to +0.42 mV from
+       1.200 V
+     - bench trim, CI
+
+At tt the nominal bow (2.11 mV) and the chosen code's residue (+0.07 mV at
+27 C) make the 2.18 mV of the row. The worst sample (28) kept code 0 and
+read 1.201991 V at 27 C, 0.04 mV from the target, but of the seven points
+its curve peaks at 27 C rather than 45 C and falls to 4.50 mV below
+1.200 V at 125 C. One code
+set at one temperature cannot correct such a die's own bow. The figure
+shows the nominal curves and the 30 samples, drawn by
+``bench/trim_plots.py`` from the CI run.
+
+.. image:: trimmed_samples.png
+
+7. Temperature behaviour
 ========================
 
-VREF follows a shallow bow over temperature, with its top near the middle
-of the range. The figure shows the transistors' top_tc sweep at each corner
-and the model's curve from the same corner's block runs.
+VREF follows a shallow bow over temperature, with its top at 35 to 40 C.
+Over -40 to 125 C top_tc spans 4.25 mV at tt (1.195753 to 1.200006 V),
+4.80 mV at ss_cold and 4.35 mV at ff_hot. The figure shows the
+transistors' top_tc sweep at each corner and the model's curve from the
+same corner's block runs, from the runs of ``python3 bench/datasheet.py``
+on commit 2bad7eb.
 
 .. image:: vref_temperature.png
 
-7. Start-up and stability
+8. Start-up and stability
 =========================
 
-After a 10 us supply ramp, VREF settles within 1 % in 15.0 us at tt, 10.8 us
-at ss_cold and 18.0 us at ff_hot (extracted, CI). With a 3-sigma amplifier
-offset of either sign (2.4 mV) at -40 and 125 C and at 2.7 and 3.6 V, the
-slowest of the eight cases settles in 25.8 us (ss, 125 C, 2.7 V). VREF
-overshoots its final value by at most 3.1 % at every corner and crossing
-(``crossings.rst``). Once the loop runs, the start-up's node S sits below
-0.1 V and its feed resistor carries 0.82 uA at tt, which the supply current
+After a 10 us supply ramp VREF settles within 1 % in 18.8 us at tt,
+18.4 us at ss_cold and 21.6 us at ff_hot, and overshoots its final value by
+at most 0.013 %. Once the loop runs, the start-up's node S sits at 14 mV
+and its feed resistor carries 0.82 uA at tt, which the supply current
 includes.
 
 .. image:: startup.png
 
+The figure above is from the top_tran runs of ``python3 bench/datasheet.py``.
+Supply ramps from 1 us to 1 ms leave VREF clean at every corner. The table
+gives the overshoot over the final value and the settling to 1 % after
+the ramp's end (top_ramp). A settling time of 0 means that VREF was
+already within 1 % when the ramp ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Ramp
+     - Overshoot, tt (mV)
+     - ss_cold
+     - ff_hot
+     - Settling, tt (us)
+     - ss_cold
+     - ff_hot
+   * - 1 us
+     - 0.13
+     - 0.13
+     - 0.11
+     - 14.4
+     - 13.1
+     - 17.3
+   * - 10 us
+     - 0.14
+     - 0.12
+     - 0.12
+     - 8.8
+     - 8.5
+     - 11.6
+   * - 1 ms
+     - 0.23
+     - 0.36
+     - 0.30
+     - 0
+     - 0
+     - 0
+
+The figure shows the ramps, drawn by ``bench/trim_plots.py`` from the CI
+run.
+
+.. image:: ramp.png
+
+The start-up is slower than the 25 us that the design aimed at with a
+3-sigma amplifier offset. With 2.4 mV of either sign at -40 and 125 C and
+at 2.7 and 3.6 V, the slowest of the eight cases settles in 27.4 us at tt,
+31.3 us at ss_cold and 23.6 us at ff_hot (``startup_offset``). The slowest
+case is ss at 125 C and 2.7 V with -2.4 mV, and the sign of the offset
+moves it by less than 0.03 us. The lift now stops at the release
+threshold and the weaker wake brings NB up later, which is the price of
+the clean ramps above (design failures, section 1.6). The row allows
+50 us.
+
+The figure shows that slowest case, from ``make plots``
+(``bench/startup_plot.py ss_cold``) on commit 2bad7eb. START follows the
+ramp, the lift carries VBG to about 0.68 V, and START falls at the ramp's
+end. The amplifier's diode node stays near VDD until about 15 us, when the
+amplifier's bias comes up; START pulses once more at 16 us as the loop
+takes VBG up, and VREF enters its 1 % band at 31.3 us.
+
+.. image:: startup_slowest.png
+
 The loop is compensated by 3.3 pF of MIM capacitance at the amplifier's
 output. The loop gain is taken at the follower gate by Tian's method, and
-the table gives it from the same CI run (extracted).
+the table gives it from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -397,36 +777,49 @@ the table gives it from the same CI run (extracted).
      - ss_cold
      - ff_hot
    * - Loop gain at 1 Hz (dB)
-     - 78.1
-     - 80.9
-     - 62.7
+     - 78.2
+     - 80.3
+     - 62.4
    * - Unity-gain frequency (kHz)
-     - 78.3
-     - 85.0
-     - 63.9
+     - 76.2
+     - 80.5
+     - 62.1
    * - Phase margin (deg)
      - 82.1
-     - 81.9
+     - 82.2
      - 81.8
+   * - Fold margin of the amplifier's sinks (mV)
+     - 186
+     - 194
+     - 169
 
 At the fastest crossing of the ranges (ss, 2.7 V, -40 C, low resistors
-and capacitors) the unity-gain frequency reaches 141 kHz with 79.7 degrees
-of margin, the least of the 15 crossings (schematic, ``crossings.rst``).
+and capacitors) the unity-gain frequency reaches 131.8 kHz with 80.3
+degrees of margin. The least margin of the 15 crossings is 80.2 degrees
+(ff, 3.6 V, 125 C, low resistors and capacitors, the bias resistor's
+coefficient restored), and the least fold margin 134.5 mV (schematic,
+``crossings.rst``). The figure is from the top_loop runs of
+``python3 bench/datasheet.py``.
 
 .. image:: loop_gain.png
 
-8. Supply rejection and noise
+9. Supply rejection and noise
 =============================
 
 PSRR is the ratio of a supply ripple to the ripple at VREF, through 1 Ohm
-of supply resistance.
+of supply resistance. It is 81.7 dB at DC and 31.0 dB at 100 kHz at tt.
+The figure is from the top_psrr runs of ``python3 bench/datasheet.py``.
 
 .. image:: psrr.png
 
 Output noise is integrated from 10 Hz to 100 kHz. The table gives the
 transistors' .noise by block and the model's noise by contributor, both at
 tt. The model refers each source to the amplifier's input and passes it
-through the loop's own transfer, taken from the amplifier's AC run.
+through the loop's own transfer, taken from the amplifier's AC run. The
+tree's switches carry no current, and their channel noise in .noise is not
+4kT times their on-resistance (design failures, section 5.3). top_noise
+therefore leaves the switches out and counts the tree as a resistor of its
+on-resistance at the operating point, 17.2 kOhm at tt.
 
 .. list-table::
    :header-rows: 1
@@ -436,35 +829,44 @@ through the loop's own transfer, taken from the amplifier's AC run.
      - uVrms
      - Model, by contributor (uVrms)
    * - Amplifier (amp)
-     - 140.4
-     - Amplifier with its bias and follower: 140.4
+     - 135.6
+     - Amplifier with its bias and follower: 138.8
    * - Bias and follower
-     - 12.2 and 1.5
+     - 11.4 and 1.4
      - (in the amplifier's figure)
    * - PNP array
-     - 115.2
-     - Q1 95.1, the Q2 units 67.6, together 116.7
+     - 114.1
+     - Q1 94.8, the Q2 units 67.3, together 116.2
    * - Core resistors (rnet)
-     - 59.2
-     - R1 9.0, R2 25.0, R3 52.7, together 59.1
-   * - Divider
-     - 4.2
-     - 4.2
+     - 57.1
+     - R1 8.6, R2 24.1, R3 52.1, Rp 6.0, together 58.4
+   * - String
+     - 8.5
+     - 8.7
+   * - Tree, as 17.2 kOhm
+     - 5.3
+     - (not modelled)
+   * - Shifters, start-up and testbench
+     - under 0.02 each
+     -
    * - Total
-     - 191.4
-     - 191.9
+     - 186.8
+     - 190.4
 
-The figure shows the densities, the model's dashed.
+At ff_hot the total is 214.8 uVrms, of which the amplifier gives 174.4 and
+the tree 6.8 (20.9 kOhm). The figure shows the densities at tt from the
+top_noise run of ``python3 bench/datasheet.py``, the model's dashed.
 
 .. image:: noise_density.png
 
-9. Drawn core
-=============
+10. Drawn core
+==============
 
-The amplifier, the PNP array and the ratio resistors are drawn with the
+The amplifier, the PNP array and the core resistors are drawn with the
 PDK's own devices placed by Magic's generators and joined by straight metal
 (``make layout``). Each has a configuration of its own in which DRC, LVS and
-one row are judged on the extracted cell at the three corners.
+one row are judged on the extracted cell at the three corners. The table
+gives the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -480,8 +882,8 @@ one row are judged on the extracted cell at the three corners.
    * - amp
      - DC gain into the follower gate (dB)
      - at least 70
-     - 101.6
-     - 104.2
+     - 101.9
+     - 104.0
      - 86.1
      - 28872
    * - pnp_array
@@ -490,26 +892,34 @@ one row are judged on the extracted cell at the three corners.
      - 1.0115
      - 1.0117
      - 1.0123
-     - 481
+     - 1053.7
    * - rnet
      - R1 over R3
-     - 9.715 to 9.734
-     - 9.7246
-     - 9.7247
-     - 9.7244
-     - 5235
+     - 10.224 to 10.244
+     - 10.2342
+     - 10.2345
+     - 10.2337
+     - 19155
 
 Every drawn cell has zero DRC errors and an LVS match in the same CI run.
+With one of R1's trim halves drawn at 0.65 um (a planted fault), row
+``ratio`` of rnet fails at every corner (10.136 to 10.137).
 
 The amplifier's input pair is a common-centroid ABBA/BAAB quad in one
 n-well tied to its tail, with end dummies, and its sinks and mirror stacks
-are interleaved with end dummies. The PNP array has Q1 at the centre of a 3
-by 3 array. The resistor row interleaves R1 and R2 around R3 and the two
-trim segments, with two dummies at each end. Pictures are in
-``amp_layout.png``, ``pnp_array_layout.png`` and ``rnet_layout.png``
-(``make plots``).
+are interleaved with end dummies. The PNP array is 5 by 5, with Q1 at the
+centre, the eight Q2 units around it and a ring of 16 dummies whose
+emitters are strapped to their bases. EA joins at Q1's emitter, so no bus
+lies in series with Q1. The main resistor row holds every l = 46 um unit
+of R1, R2 and R3 in one guard ring, with R1 and R2 interleaved, R3's two
+units at the centre and two dummies at each end. Each trim of R1 and R2 is
+split into two l = 9.85 um halves at the row's two ends, beside dummies of
+their length. The Rp pair (res_high_po_0p35, 20 units of l = 202 um each)
+lies in a row of its own under the main row, interleaved ABBA with two
+dummies at each end. Pictures are in ``amp_layout.png``,
+``pnp_array_layout.png`` and ``rnet_layout.png`` (``make plots``).
 
-10. Records
+11. Records
 ===========
 
 The runs that are too long for CI are kept as records, each naming its run.
@@ -523,19 +933,31 @@ The runs that are too long for CI are kept as records, each naming its run.
      - Result
    * - Crossings of the ranges (``crossings.rst``)
      - ``make crossings``
-     - 15 crossings, every row and the 100 mV fold margin met; fold margin
-       at least 134.5 mV, overshoot at most 3.1 %
+     - commit 4cc4853, schematic, 15 crossings with no miss; fold margin
+       at least 134.5 mV, start-up overshoot at most 0.062 %, settling at
+       most 30.7 us, steps 1.039 to 1.101 mV
    * - 300 mismatch samples at tt (``mismatch.rst``)
      - ``make mismatch``
-     - VREF sigma 7.11 mV (95 %: 6.58 to 7.73), offset sigma 0.605 mV
-       (95 %: 0.560 to 0.658)
+     - commit 4cc4853, VREF sigma 6.763 mV (95 %: 6.262 to 7.353), offset
+       sigma 0.589 mV (95 %: 0.545 to 0.640)
    * - Model sweep at tt (``model_sweep.rst``)
      - ``make model-sweep``
-     - 10,000 dice, VREF sigma 7.06 mV; the PNP law of tt at ff_hot misses
-       by 6.27 mV
+     - commit 2bad7eb, 10,000 dice from 300 block samples, VREF sigma
+       6.358 mV (95 %: 6.271 to 6.447); with the PNP law of tt, ff_hot
+       misses by 6.34 mV
+   * - Trim target (``ankor/trim_target.json``)
+     - ``make trim-target``
+     - 1.202034 V, written at commit 5665de3 with local changes
+   * - Datasheet curves of sections 5, 7, 8 and 9
+     - ``make datasheet``
+     - commit 2bad7eb, extracted, sections 7 to 9 (top_tc, top_psrr,
+       top_loop, top_tran, top_noise and bench model at each corner)
+   * - Trim and ramp curves (``trim_codes.png``, ``trimmed_samples.png``,
+       ``ramp.png``)
+     - ``make trim-plots``
+     - ``bench/trim_plots.py`` on the folder of the CI run of commit
+       a7d1caa
    * - Slowest start-up with offset (``startup_slowest.png``)
      - ``make plots``
-     - ss, 125 C, 2.7 V, -2.4 mV settles in 25.8 us
-   * - Datasheet curves
-     - ``make datasheet``
-     - the figures of sections 5 to 8, each naming its run
+     - commit 2bad7eb, extracted, ss at 125 C and 2.7 V with -2.4 mV
+       settles in 31.3 us
