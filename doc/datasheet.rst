@@ -295,11 +295,10 @@ covers.
      - 4.9 (ff_hot)
      - extracted
 
-The 300-sample record (``mismatch.rst``) is the run of commit 4cc4853,
-and the model sweep (``model_sweep.rst``) is the run of commit 2bad7eb.
-Both commits hold the cells and the top_mc bench of a7d1caa; between
-4cc4853 and 2bad7eb ``bench/model.py`` changed only to run its block
-samples three at a time.
+The 300-sample record (``mismatch.rst``) and the model sweep
+(``model_sweep.rst``) are runs of commit b299f75, which holds the cells and
+benches of a7d1caa. The same records on earlier commits with the same cells
+(4cc4853 and 2bad7eb) gave the same figures.
 
 The error model decomposes the mismatch part. Each block (the amplifier
 with its bias and follower, the PNP pair, the core resistors, the Rp pair
@@ -938,11 +937,11 @@ The runs that are too long for CI are kept as records, each naming its run.
        most 30.7 us, steps 1.039 to 1.101 mV
    * - 300 mismatch samples at tt (``mismatch.rst``)
      - ``make mismatch``
-     - commit 4cc4853, VREF sigma 6.763 mV (95 %: 6.262 to 7.353), offset
+     - commit b299f75, VREF sigma 6.763 mV (95 %: 6.262 to 7.353), offset
        sigma 0.589 mV (95 %: 0.545 to 0.640)
    * - Model sweep at tt (``model_sweep.rst``)
      - ``make model-sweep``
-     - commit 2bad7eb, 10,000 dice from 300 block samples, VREF sigma
+     - commit b299f75, 10,000 dice from 300 block samples, VREF sigma
        6.358 mV (95 %: 6.271 to 6.447); with the PNP law of tt, ff_hot
        misses by 6.34 mV
    * - Trim target (``ankor/trim_target.json``)
@@ -951,7 +950,8 @@ The runs that are too long for CI are kept as records, each naming its run.
    * - Datasheet curves of sections 5, 7, 8 and 9
      - ``make datasheet``
      - commit 2bad7eb, extracted, sections 7 to 9 (top_tc, top_psrr,
-       top_loop, top_tran, top_noise and bench model at each corner)
+       top_loop, top_tran, top_noise and bench model at each corner);
+       the histogram of section 5 from the two records above
    * - Trim and ramp curves (``trim_codes.png``, ``trimmed_samples.png``,
        ``ramp.png``)
      - ``make trim-plots``
