@@ -91,13 +91,11 @@ def string_instance(name, top, prefix, bottom="0"):
     return rows + [f"+ {bottom} string"]
 
 
-def code_sweep(runner, celsius=None, header=None):
+def code_sweep(runner):
     """VREF of the whole reference at every code, driven through its pins, as top_codes runs it."""
     text = (ROOT / "bench/top_codes.sp").read_text().splitlines()[1:]
     body = "\n".join(line for line in text if not line.lower().startswith(".include"))
-    if celsius is not None:
-        body = body.replace("\ntran ", f"\noption temp={celsius:g}\ntran ", 1)
-    runner.run("codes", runner.deck("codes", {}, top_cells(), header=header, body=body))
+    runner.run("codes", runner.deck("codes", {}, top_cells(), body=body))
     try:
         return post.code_sweep(runner.folder / "top_codes.raw")
     except (rawfile.RawFileError, measure.MeasureError) as error:

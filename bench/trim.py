@@ -18,7 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import rawfile, trim  # noqa: E402
+from ankor import measure, post, rawfile, trim  # noqa: E402
 from runner import BenchError, Runner, top_cells  # noqa: E402
 
 TRIM_CELSIUS = 27.0
@@ -70,12 +70,8 @@ def read_window(runner, codes):
     runner.run("window", runner.deck("window", params, top_cells() + lines, body=body),
                tag=f"window_{codes[0]}_{codes[-1]}")
     try:
-        plot = rawfile.last_plot(runner.folder / "trim_window.raw")
-        if plot["v(xtop.xloop.start)"].real[-1] > STARTUP_OFF_V:
-            raise BenchError("the start-up is still on at the window's end")
-        pins = [plot[f"v(trim{bit})"].real for bit in range(trim.BITS)]
-        return trim.from_waveforms(plot["time"].real, plot["v(vref)"].real, pins)
-    except rawfile.RawFileError as error:
+        return post.code_sweep(runner.folder / "trim_window.raw")
+    except (rawfile.RawFileError, measure.MeasureError) as error:
         raise BenchError(f"the window of codes: {error}") from None
 
 
