@@ -24,22 +24,22 @@ gmid:
 
 # Records outside CI: crossings of the ranges, long mismatch run at tt
 crossings: layout
-	$(PYTHON) bench/crossings.py 4
+	$(PYTHON) records/crossings.py 4
 
 mismatch: layout
-	$(PYTHON) bench/mismatch.py 300
+	$(PYTHON) records/mismatch.py 300
 
 # Error model: 10,000 dice through the model from 300 block samples at tt
 model-sweep: layout
-	$(PYTHON) bench/model_sweep.py 10000 300
+	$(PYTHON) records/model_sweep.py 10000 300
 
 # Trim target from the model's nominal tt curve, into ankor/trim_target.json
 trim-target: layout
-	$(PYTHON) bench/trim_target.py
+	$(PYTHON) records/trim_target.py
 
 # Trim, code and ramp curves from the last signoff run of ankor.toml
 trim-plots:
-	$(PYTHON) bench/trim_plots.py
+	$(PYTHON) records/trim_plots.py
 
 # Drawn core, GDS into build/gds
 # Magic exits 0 even when a script stops half way, so the GDS is checked.
@@ -54,12 +54,12 @@ build/gds/%.gds: layout/%.tcl
 # Pictures for the documents: the drawn cells and the slowest start-up
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(CELLS)
-	$(PYTHON) bench/startup_plot.py ss_cold
+	$(PYTHON) records/startup_plot.py ss_cold
 
 # Datasheet curves at tt, ss_cold and ff_hot, from fresh runs of the top
 # benches and the model, with the mismatch records beside them
 datasheet: layout mismatch model-sweep
-	$(PYTHON) bench/datasheet.py
+	$(PYTHON) records/datasheet.py
 
 # Tests and sign-off
 test: pytest layout signoff

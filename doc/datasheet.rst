@@ -362,7 +362,7 @@ run reads the offset sigma as 0.552 mV, against 0.589 mV in the whole
 reference (``mismatch.rst``), and scaled to 0.589 mV the offset term alone
 would be 6.74 mV. Drawing 10,000 dice through the full model gives the
 distribution of the figure below, beside the 300 transistor samples. The
-figure was drawn by ``python3 bench/datasheet.py`` from those two records.
+figure was drawn by ``python3 records/datasheet.py`` from those two records.
 
 .. image:: mismatch_histogram.png
 
@@ -487,7 +487,7 @@ of each hold.
 
 The steps average 1.087 mV at tt, 1.092 mV at ss_cold and 1.074 mV at
 ff_hot. The figure shows VREF and the step at every code and corner, drawn
-by ``bench/trim_plots.py`` from the CI run.
+by ``records/trim_plots.py`` from the CI run.
 
 .. image:: trim_codes.png
 
@@ -673,7 +673,7 @@ its curve peaks at 27 C rather than 45 C and falls to 4.50 mV below
 1.200 V at 125 C. One code
 set at one temperature cannot correct such a die's own bow. The figure
 shows the nominal curves and the 30 samples, drawn by
-``bench/trim_plots.py`` from the CI run.
+``records/trim_plots.py`` from the CI run.
 
 .. image:: trimmed_samples.png
 
@@ -684,7 +684,7 @@ VREF follows a shallow bow over temperature, with its top at 35 to 40 C.
 Over -40 to 125 C top_tc spans 4.25 mV at tt (1.195753 to 1.200006 V),
 4.80 mV at ss_cold and 4.35 mV at ff_hot. The figure shows the
 transistors' top_tc sweep at each corner and the model's curve from the
-same corner's block runs, from the runs of ``python3 bench/datasheet.py``
+same corner's block runs, from the runs of ``python3 records/datasheet.py``
 on commit 2bad7eb.
 
 .. image:: vref_temperature.png
@@ -700,7 +700,7 @@ includes.
 
 .. image:: startup.png
 
-The figure above is from the top_tran runs of ``python3 bench/datasheet.py``.
+The figure above is from the top_tran runs of ``python3 records/datasheet.py``.
 Supply ramps from 1 us to 1 ms leave VREF clean at every corner. The table
 gives the overshoot over the final value and the settling to 1 % after
 the ramp's end (top_ramp). A settling time of 0 means that VREF was
@@ -739,7 +739,7 @@ already within 1 % when the ramp ended.
      - 0
      - 0
 
-The figure shows the ramps, drawn by ``bench/trim_plots.py`` from the CI
+The figure shows the ramps, drawn by ``records/trim_plots.py`` from the CI
 run.
 
 .. image:: ramp.png
@@ -755,7 +755,7 @@ the clean ramps above (design failures, section 1.6). The row allows
 50 us.
 
 The figure shows that slowest case, from ``make plots``
-(``bench/startup_plot.py ss_cold``) on commit 2bad7eb. START follows the
+(``records/startup_plot.py ss_cold``) on commit 2bad7eb. START follows the
 ramp, the lift carries VBG to about 0.68 V, and START falls at the ramp's
 end. The amplifier's diode node stays near VDD until about 15 us, when the
 amplifier's bias comes up; START pulses once more at 16 us as the loop
@@ -798,7 +798,7 @@ degrees of margin. The least margin of the 15 crossings is 80.2 degrees
 (ff, 3.6 V, 125 C, low resistors and capacitors, the bias resistor's
 coefficient restored), and the least fold margin 134.5 mV (schematic,
 ``crossings.rst``). The figure is from the top_loop runs of
-``python3 bench/datasheet.py``.
+``python3 records/datasheet.py``.
 
 .. image:: loop_gain.png
 
@@ -807,7 +807,7 @@ coefficient restored), and the least fold margin 134.5 mV (schematic,
 
 PSRR is the ratio of a supply ripple to the ripple at VREF, through 1 Ohm
 of supply resistance. It is 81.7 dB at DC and 31.0 dB at 100 kHz at tt.
-The figure is from the top_psrr runs of ``python3 bench/datasheet.py``.
+The figure is from the top_psrr runs of ``python3 records/datasheet.py``.
 
 .. image:: psrr.png
 
@@ -854,7 +854,7 @@ on-resistance at the operating point, 17.2 kOhm at tt.
 
 At ff_hot the total is 214.8 uVrms, of which the amplifier gives 174.4 and
 the tree 6.8 (20.9 kOhm). The figure shows the densities at tt from the
-top_noise run of ``python3 bench/datasheet.py``, the model's dashed.
+top_noise run of ``python3 records/datasheet.py``, the model's dashed.
 
 .. image:: noise_density.png
 
@@ -955,7 +955,7 @@ The runs that are too long for CI are kept as records, each naming its run.
    * - Trim and ramp curves (``trim_codes.png``, ``trimmed_samples.png``,
        ``ramp.png``)
      - ``make trim-plots``
-     - ``bench/trim_plots.py`` on the folder of the CI run of commit
+     - ``records/trim_plots.py`` on the folder of the CI run of commit
        a7d1caa
    * - Slowest start-up with offset (``startup_slowest.png``)
      - ``make plots``

@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # trim_plots.py  datasheet curves of the trim and the supply ramps
 # -----------------------------------------------------------------------------
-"""Usage: python3 bench/trim_plots.py [RUN_FOLDER]
+"""Usage: python3 records/trim_plots.py [RUN_FOLDER]
 
 Draws doc/trim_codes.png, doc/trimmed_samples.png and doc/ramp.png from the
 run folders of a `signoff run signoff/ankor.toml` (build/signoff/ankor by
@@ -20,7 +20,6 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 from ankor import post, rawfile  # noqa: E402
 from record import commit  # noqa: E402
 

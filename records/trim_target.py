@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # trim_target.py  writes the trim target from the model's tt curve
 # -----------------------------------------------------------------------------
-"""Usage: python3 bench/trim_target.py
+"""Usage: python3 records/trim_target.py
 
 Runs the model bench at tt through signoff sim, solves the model's nominal
 curve from -40 to 125 C, and writes ankor/trim_target.json: 1.200 V plus the
@@ -18,7 +18,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 from ankor import model, trim  # noqa: E402
 from record import commit  # noqa: E402
 
@@ -37,7 +36,7 @@ def main():
     target = trim.target_from_curve(GRID, curve)
     record = {
         "target_v": round(target, 6),
-        "written_by": "bench/trim_target.py from the model's nominal tt curve",
+        "written_by": "records/trim_target.py from the model's nominal tt curve",
         "commit": commit("ip", "bench", "layout", "ankor"),
         "curve_low_v": round(min(curve), 6),
         "curve_high_v": round(max(curve), 6),

@@ -62,7 +62,7 @@ def main():
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.text(0.01, 0.01, f"top_start on commit {head.stdout.strip()}, {date.today().isoformat()}, "
-                "drawn core extracted, bench/startup_plot.py", fontsize=7, color="grey")
+                "drawn core extracted, records/startup_plot.py", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(ROOT / "doc/startup_slowest.png")
     print(f"doc/startup_slowest.png: {folder.name}, settled at {settle:.2f} us")
