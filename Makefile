@@ -29,7 +29,9 @@ crossings: layout
 mismatch: layout
 	$(PYTHON) records/mismatch.py 300
 
-# Error model: 10,000 dice through the model from 300 block samples at tt
+# Error model: bench trim at every corner and on its samples, then 10,000
+# dice at each corner through the same trim search on the model, from 300
+# block samples at that corner
 model-sweep: layout
 	$(PYTHON) records/model_sweep.py 10000 300
 

@@ -206,7 +206,12 @@ CONTRIBUTORS = ("offset", "dvbe", "r1", "r2", "r3", "rp", "string")
 
 @dataclass(frozen=True)
 class Mismatch:
-    """Sigmas of the block samples: volts for offsets, fractions for resistors."""
+    """Sigmas of the block samples: volts for offsets, fractions for resistors.
+
+    Where the samples were run at several temperatures, deviations holds
+    each sample's deviation from the mean, samples by temperatures by
+    CONTRIBUTORS, so that a die can keep its own drift.
+    """
     samples: int
     source: str
     offset: float
@@ -216,6 +221,8 @@ class Mismatch:
     r3: float
     rp: float
     string: float
+    temperatures: np.ndarray | None = None
+    deviations: np.ndarray | None = None
 
 
 @dataclass(frozen=True)
@@ -281,8 +288,16 @@ def parameters_from(data):
         section = _section(data, "mismatch")
         sigmas = {name: float(_table(_field(section, name, "mismatch"), f"sigma of {name}"))
                   for name in CONTRIBUTORS}
-        mismatch = Mismatch(int(_field(section, "samples", "mismatch")), str(_field(section, "source", "mismatch")),
-                            **sigmas)
+        samples = int(_field(section, "samples", "mismatch"))
+        drift_temperatures = deviations = None
+        if "deviations" in section:
+            drift_temperatures = _axis(_field(section, "temperatures", "mismatch"), "mismatch temperatures")
+            table = _section(section, "deviations")
+            shape = (samples, drift_temperatures.size)
+            deviations = np.stack([_table(_field(table, name, "mismatch deviations"), f"deviations of {name}", shape)
+                                   for name in CONTRIBUTORS], axis=-1)
+        mismatch = Mismatch(samples, str(_field(section, "source", "mismatch")), **sigmas,
+                            temperatures=drift_temperatures, deviations=deviations)
 
     return Parameters(corner=str(data.get("corner", "")),
                       temperature=float(_table(_field(data, "temperature", "top"), "temperature")),
@@ -322,6 +337,20 @@ class Deviation:
 
 
 NOMINAL = Deviation()
+
+
+@dataclass(frozen=True, eq=False)
+class Die:
+    """Mismatch of one die at the block run's temperatures, linear between them."""
+    temperatures: np.ndarray
+    values: np.ndarray        # temperatures by CONTRIBUTORS
+
+    def at(self, celsius):
+        return Deviation(*_at_temperature(self.temperatures, self.values, celsius, "the die's mismatch"))
+
+
+def _deviation_at(deviation, celsius):
+    return deviation.at(celsius) if isinstance(deviation, Die) else deviation
 
 
 @dataclass(frozen=True)
@@ -368,6 +397,7 @@ def _parallel(*values):
 
 def solve(design, laws, celsius, deviation=NOMINAL, offset=None, code=0):
     """I1, I2, VBG and VREF at one code from the core's equations at one temperature."""
+    deviation = _deviation_at(deviation, celsius)
     core = core_at(design, laws, celsius, deviation)
     vos = (laws.amplifier(celsius) if offset is None else offset) + deviation.offset
 
@@ -484,17 +514,74 @@ def budget(design, laws, celsius):
     return Budget(slopes, sigma)
 
 
-def sample(design, laws, celsius, count, seed=1):
-    """VREF of count dice drawn from the block sigmas, solved in full."""
+def dice(laws, count, seed=1):
+    """Deviations of count dice drawn from the block sigmas.
+
+    With deviations over temperature, each die is a normal draw with the
+    samples' own covariance across contributors and temperatures: a sum of
+    the centred samples with independent normal weights.
+    """
     if laws.mismatch is None:
         raise ModelError("the parameters hold no mismatch sigmas")
     generator = np.random.default_rng(seed)
+    if laws.mismatch.deviations is not None:
+        samples = laws.mismatch.deviations
+        if samples.shape[0] < 2:
+            raise ModelError("a drift over temperature needs two or more block samples")
+        centred = (samples - samples.mean(axis=0)).reshape(samples.shape[0], -1)
+        weights = generator.standard_normal((count, samples.shape[0]))
+        drawn = (weights @ centred / math.sqrt(samples.shape[0] - 1)).reshape(count, *samples.shape[1:])
+        return [Die(laws.mismatch.temperatures, values) for values in drawn]
     draws = generator.standard_normal((count, len(CONTRIBUTORS)))
     sigmas = np.array([getattr(laws.mismatch, name) for name in CONTRIBUTORS])
-    values = np.empty(count)
-    for index, row in enumerate(draws * sigmas):
-        values[index] = solve(design, laws, celsius, Deviation(*row)).vref
-    return values
+    return [Deviation(*row) for row in draws * sigmas]
+
+
+def sample(design, laws, celsius, count, seed=1):
+    """VREF of count dice drawn from the block sigmas, solved in full."""
+    return np.array([solve(design, laws, celsius, deviation).vref for deviation in dice(laws, count, seed)])
+
+
+# -----------------------------------------------------------------------------
+# Trim
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Trimmed:
+    """One die after a trim at one temperature, and its curve at the chosen code."""
+    code: int
+    untrimmed: float          # VREF at code 0 at the trim temperature
+    temperatures: np.ndarray
+    vref: np.ndarray
+    worst_celsius: float
+    error: float              # largest distance of the curve from the nominal, volts
+
+
+def trim_die(design, laws, target, temperatures, deviation=NOMINAL, step=1.09e-3, half=4,
+             trim_celsius=27.0, nominal=1.2):
+    """The trim bench's search on the model: a guess from the untrimmed VREF, windows of codes, the nearest kept."""
+    try:
+        temperatures = np.asarray(temperatures, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the curve's temperatures are not numbers") from None
+    if temperatures.ndim != 1 or temperatures.size < 2 or not np.all(np.isfinite(temperatures)):
+        raise ModelError("the curve needs two or more finite temperatures")
+    if not all(math.isfinite(value) for value in (target, nominal)):
+        raise ModelError("the trim target or the nominal is not a number")
+
+    at_trim = solve(design, laws, trim_celsius, deviation)
+    string = _deviation_at(deviation, trim_celsius).string
+    volts = at_trim.vbg * core_at(design, laws, trim_celsius).string.ratios() * (1 + string)
+
+    def read(codes):
+        return trim.sweep(codes, [volts[trim.tap_of(code)] for code in codes])
+
+    untrimmed = float(volts[trim.tap_of(0)])
+    code, _ = trim.search(read, target, trim.predicted_code(untrimmed, target, step), half)
+
+    curve = np.array([solve(design, laws, celsius, deviation, code=code).vref for celsius in temperatures])
+    worst = int(np.argmax(np.abs(curve - nominal)))
+    return Trimmed(code, untrimmed, temperatures, curve, float(temperatures[worst]),
+                   float(abs(curve[worst] - nominal)))
 
 
 # -----------------------------------------------------------------------------

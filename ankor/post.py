@@ -8,7 +8,8 @@
 tc prints `tc_ppm = value` from the temperature sweep that top_tc writes, and
 refuses when any point is outside the working state.
 noise prints the integrated output noise and its share from each block,
-from the integrated noise plot (noise2) that a bench writes.
+from the integrated noise plot (noise2) that bench/top_noise.py writes, with
+and without the silent resistors that it lists in top_noise_counted.txt.
 codes prints VREF at the lowest, untrimmed and highest codes and the largest
 and smallest step, from a transient in which the code pins count through
 every code.
@@ -18,7 +19,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, rawfile, trim
+from . import measure, rawfile, silent, trim
 
 
 # Untrimmed window and the start-up's off level, for the working state
@@ -95,6 +96,30 @@ def tree_noise(path, celsius):
     return ohms, (4 * BOLTZMANN * (celsius + 273.15) * ohms * (BAND_HZ[1] - BAND_HZ[0])) ** 0.5
 
 
+def counted_noise(plot):
+    """{resistor path: integrated rms volts} of the noise pairs across silent resistors."""
+    counted = {}
+    prefix = "onoise_total_" + silent.COUNTED
+    for name, values in plot.vectors.items():
+        name = _bare(name)
+        if not name.startswith(prefix):
+            continue
+        path = name[len(prefix):]
+        if path.rsplit("_", 1)[-1] in COMPONENTS:
+            continue
+        value = float(abs(values[0]))
+        if math.isnan(value):
+            raise measure.MeasureError(f"the noise of the pair across {path} reads nan")
+        counted[path] = value
+    return counted
+
+
+def name_parts(path, top="xtop.xloop."):
+    """xtop.xloop.xbias.xref1 as ['bias', 'xref1']."""
+    parts = (path[len(top):] if path.startswith(top) else path).split(".")
+    return [parts[0].lstrip("x")] + parts[1:]
+
+
 def noise(path):
     plot = rawfile.last_plot(path)
     totals = [values for name, values in plot.vectors.items() if _bare(name) == "onoise_total"]
@@ -117,8 +142,30 @@ def noise(path):
     blocks["tree"] = resistor
     total = (simulated ** 2 - switches ** 2 + resistor ** 2) ** 0.5
 
+    # Silent resistors, counted by their pairs and listed by the bench
+    try:
+        listed = silent.read_table(path.with_name(path.stem + "_counted.txt"))
+    except silent.SilentError as error:
+        raise measure.MeasureError(f"{error} (bench/top_noise.py lists the counted resistors)") from None
+    counted = counted_noise(plot)
+    if set(counted) != set(listed):
+        missing = sorted(set(listed) - set(counted)) + sorted(set(counted) - set(listed))
+        raise measure.MeasureError(f"the pairs in the plot and the bench's list differ at {', '.join(missing[:4])}")
+    counted_power = sum(volts ** 2 for volts in counted.values())
+    by_block = {}
+    for name, volts in counted.items():
+        block = name_parts(name)[0]
+        by_block[block] = by_block.get(block, 0.0) + volts ** 2
+
     print(f"vn_uvrms = {total * 1e6:.3f}")
+    print(f"vn_silent_uvrms = {(total ** 2 - counted_power) ** 0.5 * 1e6:.3f}")
     print(f"vn_simulated_uvrms = {simulated * 1e6:.3f}")
+    print(f"counted_resistors = {len(counted)}")
+    print(f"counted_uvrms = {counted_power ** 0.5 * 1e6:.3f}")
+    for block, power in sorted(by_block.items(), key=lambda item: -item[1]):
+        print(f"counted_{block}_uvrms = {power ** 0.5 * 1e6:.3f}")
+    for name in listed:
+        print(f"counted_{'_'.join(name_parts(name))}_uvrms = {counted[name] * 1e6:.4g}")
     print(f"tree_kohm = {ohms / 1e3:.3f}")
     print(f"noise_tree_switches_uvrms = {switches * 1e6:.3f}")
     print(f"tree_switches_nan = {unread.get(TREE, 0)}")

@@ -2,12 +2,13 @@
 # -----------------------------------------------------------------------------
 # model.py  model bench: block runs, error model, whole reference
 # -----------------------------------------------------------------------------
-"""Usage: python3 bench/model.py [SAMPLES]
+"""Usage: python3 bench/model.py [SAMPLES [WORKERS]]
 
 Run by signoff as the command of bench model, once a corner, in $SIGNOFF_DIR.
 It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
 their laws to model_parameters.json, solves the model, and compares its VREF
-with its own run of the whole reference.
+with its own run of the whole reference. WORKERS block samples run at
+once (3 by default).
 """
 import json
 import re
@@ -29,6 +30,9 @@ AMPLIFIER_GRID = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 LOG_CURRENTS = np.round(np.arange(-8.0, -4.3 + 1e-9, 0.05), 4)
 SAMPLES = 30
 SAMPLE_WORKERS = 3
+
+# Temperatures of the block mismatch samples, as in bench/model_mismatch.sp
+MISMATCH_GRID = [-40.0, 27.0, 125.0]
 
 # Working state: the start-up off, VBG within 1 mV of the model's level
 STARTUP_OFF_V = 0.1
@@ -107,40 +111,50 @@ def amplifier_law(runner, levels, beta):
     return {"temperatures": keys, "offset": [offsets[key] for key in keys], "gain_db": float(gain_db)}, loop, noise
 
 
-def mismatch(runner, point, beta, count):
-    """Sigmas of the blocks from fixed-seed mismatch samples at the corner."""
+def mismatch(runner, levels, beta, count, workers=SAMPLE_WORKERS):
+    """Block deviations of fixed-seed mismatch samples over temperature, and their sigmas at the corner."""
     header = runner.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     if ".param MC_MM_SWITCH=1" not in header:
         raise BenchError("the kit header has no mismatch switch")
-    params = {"beta": beta, "core": point.i1 + point.i2, "i1": point.i1, "i2": point.i2,
-              "level_a": point.a, "level_b": point.b, "level_vbg": point.vbg,
-              "level_eb": point.b - point.i2 * point.r3}
+    if runner.temperature not in MISMATCH_GRID:
+        raise BenchError(f"the corner's {runner.temperature:g} C is not among the mismatch run's temperatures")
+    temperatures = sorted(levels)
+    laws = {"level_a": [levels[t].a for t in temperatures], "level_b": [levels[t].b for t in temperatures],
+            "level_eb": [levels[t].b - levels[t].i2 * levels[t].r3 for t in temperatures],
+            "level_vbg": [levels[t].vbg for t in temperatures],
+            "level_core_ua": [1e6 * (levels[t].i1 + levels[t].i2) for t in temperatures],
+            "level_i1_ua": [1e6 * levels[t].i1 for t in temperatures],
+            "level_i2_ua": [1e6 * levels[t].i2 for t in temperatures]}
     lines = [".param MC_MM_SWITCH=1", *string_instance("xstring", "vbg", "t"),
              *string_instance("xratio", "d_vbg", "d_t")]
+    lines += [f"b{node} {node} 0 v = {pwl(temperatures, values)}" for node, values in laws.items()]
 
     def one(seed):
         seeded = re.sub(r"seed=\d+", f"seed={seed}", header)
-        text = runner.deck("mismatch", params, lines, header=seeded)
+        text = runner.deck("mismatch", {"beta": beta}, lines, header=seeded)
         printed = runner.run("mismatch", text, tag=f"mismatch_{seed}")
-        row = runner.points(printed, "sample_point", 8)[0]
-        if row[7] > STARTUP_OFF_V:
-            raise BenchError(f"mismatch sample {seed} has no working state")
-        return row
+        rows = {round(row[0], 6): row[1:] for row in runner.points(printed, "sample_point", 9)}
+        if sorted(rows) != MISMATCH_GRID:
+            raise BenchError(f"mismatch sample {seed} printed {sorted(rows)} C, not {MISMATCH_GRID}")
+        for celsius, row in rows.items():
+            if row[7] > STARTUP_OFF_V:
+                raise BenchError(f"mismatch sample {seed} has no working state at {celsius:g} C")
+        return [rows[celsius][:7] for celsius in MISMATCH_GRID]
 
     # Samples are independent runs, so a few share the cores that the
     # other corners leave free
-    with ThreadPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
-        rows = list(pool.map(one, range(1, count + 1)))
-    data = np.array(rows)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        data = np.array(list(pool.map(one, range(1, count + 1))))
 
-    def relative(column):
-        return np.std(column, ddof=1) / np.mean(column)
-
-    sigma = {"offset": np.std(data[:, 0], ddof=1), "dvbe": np.std(data[:, 1], ddof=1),
-             "r1": relative(data[:, 2]), "r2": relative(data[:, 3]), "r3": relative(data[:, 4]),
-             "rp": relative(data[:, 5]), "string": relative(data[:, 6])}
+    # Offsets in volts about their mean, the rest as fractions of their mean
+    mean = data.mean(axis=0)
+    deviations = data - mean
+    deviations[:, :, 2:] /= mean[:, 2:]
+    corner = deviations[:, MISMATCH_GRID.index(runner.temperature), :]
+    sigma = {name: float(np.std(corner[:, index], ddof=1)) for index, name in enumerate(model.CONTRIBUTORS)}
     return {"samples": count, "source": f"{count} fixed-seed mismatch samples of the blocks at this corner",
-            **{key: float(value) for key, value in sigma.items()}}
+            **sigma, "temperatures": MISMATCH_GRID,
+            "deviations": {name: deviations[:, :, index].tolist() for index, name in enumerate(model.CONTRIBUTORS)}}
 
 
 def whole_reference(runner):
@@ -157,6 +171,9 @@ def whole_reference(runner):
 # -----------------------------------------------------------------------------
 def main(argv):
     samples = int(argv[0]) if argv else SAMPLES
+    workers = int(argv[1]) if len(argv) > 1 else SAMPLE_WORKERS
+    if samples < 0 or workers < 1:
+        raise BenchError(f"cannot run {samples} samples on {workers} workers")
     runner = Runner()
     design = model.design_of(ROOT)
     celsius = runner.temperature
@@ -167,7 +184,8 @@ def main(argv):
     data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
             "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
     first = model.parameters_from(data)
-    levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(AMPLIFIER_GRID + [celsius]))}
+    levels = {t: model.solve(design, first, t, offset=0.0)
+              for t in sorted(set(AMPLIFIER_GRID + MISMATCH_GRID + [celsius]))}
     at_corner = levels[celsius]
     beta, _, _ = model.feedback(design, first, at_corner)
 
@@ -182,7 +200,7 @@ def main(argv):
                      "q1": q1[:, 1].tolist(), "q2": q2[:, 1].tolist(),
                      "loop_real": loop[:, 1].tolist(), "loop_imag": loop[:, 3].tolist()}
     if samples:
-        data["mismatch"] = mismatch(runner, at_corner, beta, samples)
+        data["mismatch"] = mismatch(runner, levels, beta, samples, workers)
     path = runner.folder / "model_parameters.json"
     path.write_text(json.dumps(data, indent=1))
 

@@ -8,7 +8,8 @@ rsupply supply vdd 1
 xbias     vdd 0 pb pc nb nc              bias
 xstartup  vdd 0 pb vg nb vbg start       startup
 xamp      vdd 0 inp inn vg pb pc nb nc start amp
-xfollower vdd vg vbg 0                   follower
+xfollower vdd vn start vg vbg 0          follower
+xrail     vdd 0 pb nb vbg vn vh          rail
 xload     t64 0                          gate_load
 
 * Core stand-in

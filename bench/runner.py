@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import measure, post, rawfile, trim  # noqa: E402
+from ankor import measure, post, rawfile, silent, trim  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -34,10 +34,10 @@ class Runner:
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; signoff runs this bench") from None
 
-    def deck(self, name, params, lines=(), header=None, body=None):
+    def deck(self, name, params, lines=(), header=None, body=None, title=None):
         """Title, kit, cells and the body of bench/model_NAME.sp, or of another deck."""
         params = {"vdd": self.vdd, "vddl": self.vddl, "corner_temp": self.temperature, **params}
-        text = [f"model_{name}  model bench, corner {self.corner}",
+        text = [title or f"model_{name}  model bench, corner {self.corner}",
                 header or self.header,
                 f".include {self.netlist}",
                 f".include {ROOT / 'bench/gate_load.sp'}",
@@ -106,3 +106,14 @@ def top_cells():
     """The top wiring of ip/ankor.sp; the cells come from the netlist."""
     text = (ROOT / "ip/ankor.sp").read_text()
     return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+def counted_body(deck, resistors):
+    """A deck less its title and includes, with the silent resistors' pairs set just before its noise analysis."""
+    lines = [line for line in deck.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
+    analyses = [index for index, line in enumerate(lines) if re.match(r"\s*noise\s", line, re.IGNORECASE)]
+    if len(analyses) != 1:
+        raise BenchError(f"{deck.name} holds {len(analyses)} noise analyses, not one")
+    index = analyses[0]
+    indent = lines[index][:len(lines[index]) - len(lines[index].lstrip())]
+    return lines[:index] + [indent + line for line in silent.alter_lines(resistors)] + lines[index:]

@@ -2,6 +2,9 @@ tree_dc  leakage shift and series resistance of the switch tree
 * -----------------------------------------------------------------------------
 * tree_dc.sp  tree leakage and on-resistance against the string
 * -----------------------------------------------------------------------------
+.include ../ip/bias.sp
+.include ../ip/startup.sp
+.include ../ip/rail.sp
 .include ../ip/string.sp
 .include ../ip/tree.sp
 .include ../ip/shifter.sp
@@ -14,6 +17,11 @@ vsupply vdd  0 {vdd}
 vlogic  vddl 0 {vddl}
 vstim   stim 0 1.3
 xsource stim vbg 0 sky130_fd_pr__res_high_po_1p41 l=2
+
+* Switch gate rail from the real bias, start-up and rail cells
+xbias    vdd 0 pb pc nb nc           bias
+xstartup vdd 0 pb vg nb vbg start    startup
+xrail    vdd 0 pb nb vbg vn vh       rail
 
 * Code pins at VDDL levels
 vtrim0 code0 0 {bit0*vddl}
@@ -32,13 +40,13 @@ rtrim5 code5 trim5 1k
 rtrim6 code6 trim6 1k
 
 * Shifters, the sign bit's outputs crossed so that code 0 selects T64
-xshift0 vdd vddl 0 trim0 s0 sb0 shifter
-xshift1 vdd vddl 0 trim1 s1 sb1 shifter
-xshift2 vdd vddl 0 trim2 s2 sb2 shifter
-xshift3 vdd vddl 0 trim3 s3 sb3 shifter
-xshift4 vdd vddl 0 trim4 s4 sb4 shifter
-xshift5 vdd vddl 0 trim5 s5 sb5 shifter
-xshift6 vdd vddl 0 trim6 sb6 s6 shifter
+xshift0 vdd vh vddl 0 trim0 s0 sb0 shifter
+xshift1 vdd vh vddl 0 trim1 s1 sb1 shifter
+xshift2 vdd vh vddl 0 trim2 s2 sb2 shifter
+xshift3 vdd vh vddl 0 trim3 s3 sb3 shifter
+xshift4 vdd vh vddl 0 trim4 s4 sb4 shifter
+xshift5 vdd vh vddl 0 trim5 s5 sb5 shifter
+xshift6 vdd vh vddl 0 trim6 sb6 s6 shifter
 
 * String, tree and load
 xstring vbg

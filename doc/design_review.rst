@@ -285,6 +285,60 @@ P-1 to P-5 from a review of the plan for the trimmed reference.
        own run.
      - Rows ``trimmed`` and ``model_trim``.
 
+The trimmed reference was reviewed once it was signed off, with CI
+repeated in a clean clone and three short simulations. That review numbers
+its findings R-1 to R-5 on its own, apart from the R-1 of the second
+reading in the table above. The table below keeps them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - A supply step from 2.7 to 3.6 V in 1 us moved VREF by 27 mV at
+       every corner, through the follower's drain and the tree's switch
+       gates, which both followed VDD.
+     - high
+     - A native cascode on the follower's drain with its gate one diode
+       above VBG, and the shifters' outputs on VH, a rail below it that
+       does not follow VDD (design failures, section 6.1).
+     - Row ``line_step`` at every corner, 1 us and 10 us edges in both
+       directions.
+   * - R-2
+     - A code pin driven while VDDL is absent set its bit, because the
+       latch's pull-down took its gate from the raw pin.
+     - medium
+     - A second inverter on VDDL drives that pull-down (design failures,
+       section 6.4).
+     - Rows ``pins_no_vddl`` and ``shifter_pins_no_vddl`` at every corner.
+   * - R-3
+     - VREF is a source of 64 to 104 kOhm, which the datasheet did not
+       state.
+     - medium
+     - The datasheet states the source impedance and the load VREF can
+       take (datasheet, section 4.2).
+     - Bench ``top_zout`` at codes 0, -64 and +63, printed by its rows at
+       every corner.
+   * - R-4
+     - The 6 mV trimmed figure rested on 30 dice at tt.
+     - low
+     - The model's sweep takes 10,000 dice through the same trim search at
+       every corner.
+     - ``make model-sweep`` and its record, quoted in the datasheet
+       (section 6.4).
+   * - R-5
+     - The bias cell's res_xhigh_po made no noise in the noise bench.
+     - low
+     - A noiseless -R and a noisy +R across each res_xhigh_po body, placed
+       by the noise bench from the simulated netlist.
+     - Row ``noise`` (stretch), which prints the noise with and without
+       them, and row ``noise_pair``.
+
 2. Runs recorded for the findings
 =================================
 

@@ -393,3 +393,63 @@ nine codes around the guess (``ankor.trim.search``), moving the window if
 the nearest code lies on its edge. The curve has seven temperatures, and
 the same-sample check allows 0.2 mV, a fifth of a step, against about
 10 mV between two samples.
+
+6. Supply edges and code pins
+=============================
+
+6.1 Supply edges through the follower's drain and the switch gates
+------------------------------------------------------------------
+
+A supply step from 2.7 to 3.6 V in 1 us moved VREF by 27.3 mV and VBG by
+14.8 mV at tt (top_line, ``signoff sim`` on the schematic top of commit
+cff5d38, extracted core). Two paths shared it. The follower's drain sat on
+VDD, and its gate-drain capacitance put the edge onto VG and so onto VBG.
+The shifters' output stages ran from VDD, so every switch gate of the tree
+that was high rose with the supply, and its overlap and channel charge
+went straight into the string's taps. The follower's drain now has a
+native cascode whose gate VN is one NMOS diode above VBG, and the
+shifters' outputs swing to VH, a native follower below VN. Neither rail
+is referred to VDD. The same step now moves VREF by 3.1 mV at tt, 3.4 mV
+at ss_cold and 5.4 mV at ff_hot (VBG 4.4, 4.0 and 9.2 mV), and a 10 us
+edge by at most 1.9 mV. The PSRR at 100 kHz rose from 31.0 to 45.9 dB at
+tt. The row ``line_step`` keeps the case.
+
+6.2 A rail that waited for the bias
+-----------------------------------
+
+The first VN came from IB/2 through 2.4 MOhm of res_xhigh_po into VBG, with
+1.8 pF on VN. On a 1 us supply ramp VN took about 5 us to charge, while the
+start-up had already lifted VG to 2.2 V with no drain room under the
+follower. VBG then jumped to 1.56 V once VN arrived, and VREF overshot its
+final value by 118 mV at tt (top_ramp, 1 us). The same string also landed
+on a false operating point of hundreds of volts in top_tran at ss_cold
+with VDDL at 0 V, which drew 8.5 uA more (section 3.1). VN now comes from a
+g5v0d10v5 diode above VBG, which holds it at about 70 kOhm without a
+reservoir, and a g5v0d10v5 device fed from START feeds the follower's
+drain while the start-up runs. The 1 us ramp overshoots by 0.14 mV at tt
+and at most 0.37 mV at any corner and ramp.
+
+6.3 Code changes through the gate rail
+--------------------------------------
+
+With VH on a native follower alone, a code change charged up to 1 pF of
+switch gates from VH, which dipped by 0.28 V. Through the follower's gate
+that took VN and VBG down by tens of millivolts for a moment, and the code
+sweep (top_codes at tt) read steps of 1.039 to 1.132 mV, alternating
+between even and odd codes, against 1.077 to 1.096 mV before the rail. The
+follower's gate now sits behind 190 kOhm and 1.8 pF, and VH has 3.6 pF of
+its own, so the dip is 0.15 V and the sweep reads 1.064 to 1.109 mV. The
+largest excursion of VREF beyond the two codes' values through a code
+change fell from 16.3 mV (shifters on VDD) to 1.9 mV at tt
+(top_code_step).
+
+6.4 A code pin set without VDDL
+-------------------------------
+
+The latch's pull-down in each shifter took its gate from the raw pin. With
+VDDL at 0 V and every pin held at 1.98 V through 1 kOhm, the pull-downs
+flipped all seven latches, so the code read -1 and VREF fell by 1.087 mV
+at tt (top_pins on a copy with the old gate). A second inverter on VDDL
+now drives that pull-down, so every gate that a pin reaches is bounded by
+VDDL, and the same case moves VREF by nothing that the run resolves. The
+rows ``pins_no_vddl`` and ``shifter_pins_no_vddl`` keep it.

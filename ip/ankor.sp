@@ -5,6 +5,7 @@
 .include startup.sp
 .include amp.sp
 .include follower.sp
+.include rail.sp
 .include pnp_array.sp
 .include rnet.sp
 .include string.sp
@@ -28,7 +29,8 @@ xstartup VDD VSS PB VG NB VBG START          startup
 
 * Loop
 xamp      VDD VSS A INN OUT PB PC NB NC START amp
-xfollower VDD VG VBG VSS                     follower
+xfollower VDD VN START VG VBG VSS            follower
+xrail     VDD VSS PB NB VBG VN VH            rail
 xrnet     VBG A B EB VSS                     rnet
 xpnp      A EB VSS                           pnp_array
 
@@ -55,13 +57,13 @@ xtree
 + T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111
 + T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127
 + S0 S1 S2 S3 S4 S5 S6 SB0 SB1 SB2 SB3 SB4 SB5 SB6 VREF VSS tree
-xshift0   VDD VDDL VSS TRIM0 S0  SB0         shifter
-xshift1   VDD VDDL VSS TRIM1 S1  SB1         shifter
-xshift2   VDD VDDL VSS TRIM2 S2  SB2         shifter
-xshift3   VDD VDDL VSS TRIM3 S3  SB3         shifter
-xshift4   VDD VDDL VSS TRIM4 S4  SB4         shifter
-xshift5   VDD VDDL VSS TRIM5 S5  SB5         shifter
-xshift6   VDD VDDL VSS TRIM6 SB6 S6          shifter
+xshift0   VDD VH VDDL VSS TRIM0 S0  SB0         shifter
+xshift1   VDD VH VDDL VSS TRIM1 S1  SB1         shifter
+xshift2   VDD VH VDDL VSS TRIM2 S2  SB2         shifter
+xshift3   VDD VH VDDL VSS TRIM3 S3  SB3         shifter
+xshift4   VDD VH VDDL VSS TRIM4 S4  SB4         shifter
+xshift5   VDD VH VDDL VSS TRIM5 S5  SB5         shifter
+xshift6   VDD VH VDDL VSS TRIM6 SB6 S6          shifter
 
 * Wire load estimates
 * Plain capacitors, since these stand for routing and no kit device models
@@ -80,4 +82,6 @@ cwire_pc   PC   VSS  15f
 cwire_nb   NB   VSS  15f
 cwire_nc   NC   VSS  15f
 cwire_start START VSS 10f
+cwire_vn   VN   VSS  10f
+cwire_vh   VH   VSS  20f
 .ends ankor_loop

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * shifter.sp  trim code level shifter, VDDL to VDD
 * ---------------------------------------------------------------------------
-.subckt shifter VDD VDDL VSS IN OUT OUTB
+.subckt shifter VDD VH VDDL VSS IN OUT OUTB
 
 * Input inverter on VDDL
 * 5 V devices here too. In the bit-1 state this pair leaks 24 pA at ff_hot,
@@ -10,9 +10,16 @@
 xinp   INB  IN   VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
 xinn   INB  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3   $ l=1 for a tenth of the leakage when hot
 
+* Second inverter on VDDL
+* The pin drives no gate but the first inverter's. Both latch pull-downs
+* then see levels bounded by VDDL, so a pin driven high while VDDL is at
+* 0 V cannot set the bit.
+xbufp  INBUF INB  VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+xbufn  INBUF INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3
+
 * Latch
-xpulla A    IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=1    as=1    pd=5    ps=5   $ beats the load at VDDL = 1.62 V, cold
-xpullb B    INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=1    as=1    pd=5    ps=5
+xpulla A    INBUF VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=1    as=1    pd=5    ps=5   $ beats the load at VDDL = 1.62 V, cold
+xpullb B    INB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=1    as=1    pd=5    ps=5
 xloada A    B    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, so the pull-downs flip it
 xloadb B    A    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1   ad=0.21 as=0.21 pd=1.84 ps=1.84
 xholdb B    A    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ B follows A, never left floating
@@ -31,11 +38,15 @@ xweak2 A    VDDL WEAK VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  ad=0.21 as=
 xbiasa VDD  A    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   ad=1    as=1    pd=5    ps=5
 xbiasb VSS  B    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2   ad=1    as=1    pd=5    ps=5
 
-* Outputs
-* Sized for the 64 switch gates of tree level 0, about 0.5 pF.
-xoutp  OUT  A    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
+* Outputs on VH
+* Sized for the 64 switch gates of tree level 0, about 0.5 pF. The high
+* level is VH, which does not follow VDD, because the switch gates'
+* overlap and channel charge put a supply edge straight into the taps.
+* Each PMOS sits in its own n-well on VH, and a latch node at VDD turns
+* it fully off, since VH lies below VDD.
+xoutp  OUT  A    VH   VH   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
 xoutn  OUT  A    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3
-xoutbp OUTB B    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
+xoutbp OUTB B    VH   VH   sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
 xoutbn OUTB B    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3
 
 .ends shifter

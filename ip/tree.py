@@ -14,7 +14,7 @@ RULE = "* " + "-" * 75
 
 # switch (um)
 DEVICE = "sky130_fd_pr__nfet_05v0_nvt"
-WIDTH = 2
+WIDTH = 4
 LENGTH = 1
 
 # tree
@@ -57,13 +57,14 @@ def tree():
         "",
         f"* {2 * (TAPS - 1)} native NMOS switches, w={WIDTH} l={LENGTH}, body at VSS",
         "* NMOS, because a PMOS passing 1.26 V from VSS is nearly off when cold.",
-        "* Each is 2.6 kOhm at tt and 3.1 kOhm at ff_hot, so the seven in series",
-        "* stay near 20 kOhm against 100 kOhm allowed. Native rather than",
-        "* nfet_g5v0d10v5, because its junctions leak far less when hot. The tree",
-        "* moves VREF by 0.09 mV at ff_hot, where a g5v0d10v5 tree of w=4 l=0.5",
-        "* moved it by 0.73 mV. With no drain current neither device's channel",
-        "* noise is 4kTR in .noise (0.03 of it for this switch at tt), so a noise",
-        "* bench counts the tree as its on-resistance from the operating point.",
+        "* The gates swing to VH, about 2.0 V, which does not follow VDD. At that",
+        "* level w=4 keeps the seven in series at 23 kOhm at tt and 29 kOhm at",
+        "* ff_hot. Native rather than nfet_g5v0d10v5, because its junctions leak",
+        "* far less when hot. The tree moves VREF by 0.13 mV at",
+        "* ff_hot, where a g5v0d10v5 tree of w=4 l=0.5 moved it by 0.73 mV. With",
+        "* no drain current neither device's channel noise is 4kTR in .noise, so",
+        "* a noise bench counts the tree as its on-resistance from the operating",
+        "* point.",
     ]
     for level in range(LEVELS):
         text += ["", f"* Level {level}, S{level} and SB{level}"]

@@ -232,3 +232,180 @@ def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(ideal_data()))
     assert model.solve(DESIGN, model.load(path), 27.0).vbg == pytest.approx(closed_form(DESIGN)[0], abs=2e-6)
+
+
+# Trim on the model
+CURVE = [-40.0, -10.0, 27.0, 45.0, 70.0, 100.0, 125.0]
+
+
+def ideal_step(celsius=27.0):
+    return closed_form(DESIGN, celsius)[0] * FINE / (52 * UNIT + 127 * FINE + UNIT + SEGMENT)
+
+
+def ideal_code_vref(code, celsius):
+    total = 52 * UNIT + 127 * FINE + UNIT + SEGMENT
+    return closed_form(DESIGN, celsius)[0] * (52 * UNIT + (code + 64) * FINE) / total
+
+
+def test_trim_finds_the_nearest_code_and_its_curve(ideal):
+    target = ideal_code_vref(0, 27.0) + 7.2 * ideal_step()
+    nominal = ideal_code_vref(7, 27.0)
+    result = model.trim_die(DESIGN, ideal, target, CURVE, nominal=nominal)
+    cold = nominal - ideal_code_vref(7, -40.0)
+    hot = ideal_code_vref(7, 125.0) - nominal
+    assert result.code == 7
+    assert result.untrimmed == pytest.approx(ideal_code_vref(0, 27.0), abs=2e-6)
+    assert cold == pytest.approx(8.2e-3, abs=0.2e-3) and hot == pytest.approx(7.8e-3, abs=0.2e-3)
+    assert result.worst_celsius == -40.0
+    assert result.error == pytest.approx(cold, abs=4e-6)
+
+
+def test_trim_picks_the_worst_end_in_both_orders(ideal):
+    target = ideal_code_vref(0, 27.0) + 7.2 * ideal_step()
+    for shift, end in ((0.0, -40.0), (-1e-3, 125.0)):
+        nominal = ideal_code_vref(7, 27.0) + shift
+        expected = abs(ideal_code_vref(7, end) - nominal)
+        for order in (1, -1):
+            result = model.trim_die(DESIGN, ideal, target, CURVE[::order], nominal=nominal)
+            assert result.worst_celsius == end
+            assert result.error == pytest.approx(expected, abs=4e-6)
+            assert list(result.temperatures) == CURVE[::order]
+
+
+def test_trim_takes_up_the_offset_of_each_sign(ideal):
+    target = ideal_code_vref(0, 27.0) + 7.2 * ideal_step()
+    slope = model.sensitivities(DESIGN, ideal, 27.0)["offset"]
+    for offset, code in ((1e-3, 18), (-1e-3, -4)):
+        die = replace(model.NOMINAL, offset=offset)
+        result = model.trim_die(DESIGN, ideal, target, CURVE, deviation=die)
+        assert result.untrimmed - ideal_code_vref(0, 27.0) == pytest.approx(slope * offset, rel=0.02)
+        assert result.code == code
+        assert abs(result.vref[CURVE.index(27.0)] - target) < 0.5 * ideal_step()
+
+
+def test_trim_with_a_poor_guess_reaches_the_same_code(ideal):
+    target = ideal_code_vref(0, 27.0) + 30.2 * ideal_step()
+    assert model.trim_die(DESIGN, ideal, target, CURVE, step=0.5e-3).code == 30
+    assert model.trim_die(DESIGN, ideal, target, CURVE, step=2e-3).code == 30
+
+
+@pytest.mark.parametrize("temperatures", [[27.0], [27.0, float("nan")], ["cold", "hot"], [[27.0, 45.0]]])
+def test_trim_with_a_garbled_curve_fails(ideal, temperatures):
+    with pytest.raises(model.ModelError):
+        model.trim_die(DESIGN, ideal, 1.11, temperatures)
+
+
+def test_trim_outside_the_laws_fails(ideal):
+    with pytest.raises(model.ModelError):
+        model.trim_die(DESIGN, ideal, float("nan"), CURVE)
+    with pytest.raises(model.ModelError):
+        model.trim_die(DESIGN, ideal, 1.11, [-55.0, 27.0])
+
+
+def test_dice_follow_the_block_sigmas(ideal):
+    sigmas = model.Mismatch(10, "test", offset=1e-3, dvbe=0.0, r1=2e-3, r2=0.0, r3=0.0, rp=0.0, string=0.0)
+    laws = replace(ideal, mismatch=sigmas)
+    drawn = model.dice(laws, 4000, seed=5)
+    offsets = np.array([die.offset for die in drawn])
+    r1 = np.array([die.r1 for die in drawn])
+    assert len(drawn) == 4000
+    assert np.std(offsets, ddof=1) == pytest.approx(1e-3, rel=0.05)
+    assert np.std(r1, ddof=1) == pytest.approx(2e-3, rel=0.05)
+    assert all(die.r3 == 0.0 and die.dvbe == 0.0 for die in drawn)
+    assert model.dice(laws, 3, seed=5) == drawn[:3]
+    with pytest.raises(model.ModelError):
+        model.dice(ideal, 10)
+
+
+# Mismatch over temperature
+DRIFT_TEMPERATURES = [-40.0, 27.0, 125.0]
+
+
+def drifting_data(samples=40):
+    """Block samples whose offset at 125 C is twice, and at -40 C minus, its value at 27 C; the rest zero."""
+    data = ideal_data()
+    offsets = np.linspace(-1e-3, 1e-3, samples)
+    profile = np.array([-1.0, 1.0, 2.0])
+    zero = np.zeros((samples, 3)).tolist()
+    data["mismatch"] = {"samples": samples, "source": "test", "offset": float(np.std(offsets, ddof=1)),
+                        "dvbe": 0.0, "r1": 0.0, "r2": 0.0, "r3": 0.0, "rp": 0.0, "string": 0.0,
+                        "temperatures": DRIFT_TEMPERATURES,
+                        "deviations": {name: zero for name in model.CONTRIBUTORS}}
+    data["mismatch"]["deviations"]["offset"] = np.outer(offsets, profile).tolist()
+    return data
+
+
+def test_die_is_linear_between_its_temperatures():
+    values = np.zeros((3, len(model.CONTRIBUTORS)))
+    values[:, 0] = [-1e-3, 1e-3, 2e-3]
+    values[:, 4] = [0.0, 0.0, 4e-3]
+    die = model.Die(np.array(DRIFT_TEMPERATURES), values)
+    assert die.at(27.0).offset == pytest.approx(1e-3, abs=1e-15)
+    assert die.at(-6.5).offset == pytest.approx(0.0, abs=1e-15)
+    assert die.at(76.0).offset == pytest.approx(1.5e-3, abs=1e-15)
+    assert die.at(76.0).r3 == pytest.approx(2e-3, abs=1e-15)
+    with pytest.raises(model.ModelError):
+        die.at(130.0)
+
+
+def test_dice_keep_the_samples_drift():
+    laws = model.parameters_from(drifting_data())
+    drawn = model.dice(laws, 3000, seed=2)
+    cold = np.array([die.at(-40.0).offset for die in drawn])
+    typical = np.array([die.at(27.0).offset for die in drawn])
+    hot = np.array([die.at(125.0).offset for die in drawn])
+    assert np.allclose(hot, 2 * typical, atol=1e-15) and np.allclose(cold, -typical, atol=1e-15)
+    assert np.std(typical, ddof=1) == pytest.approx(laws.mismatch.offset, rel=0.05)
+    assert all(die.at(70.0).r3 == 0.0 for die in drawn[:10])
+
+
+def test_a_drifting_die_is_solved_at_each_temperature(ideal):
+    die = model.Die(np.array(DRIFT_TEMPERATURES), np.outer([0.0, 1e-3, 1e-3], np.eye(7)[0]))
+    assert model.solve(DESIGN, ideal, 27.0, die).vref == \
+        pytest.approx(model.solve(DESIGN, ideal, 27.0, replace(model.NOMINAL, offset=1e-3)).vref, abs=1e-12)
+    assert model.solve(DESIGN, ideal, -40.0, die).vref == \
+        pytest.approx(model.solve(DESIGN, ideal, -40.0).vref, abs=1e-12)
+
+
+def test_trim_of_a_drifting_die_in_both_directions(ideal):
+    """A die with no offset at 27 C trims to the nominal code, and its drift moves only the far end."""
+    target = ideal_code_vref(0, 27.0) + 7.2 * ideal_step()
+    nominal = ideal_code_vref(7, 27.0)
+    cold = nominal - ideal_code_vref(7, -40.0)
+    slope = model.sensitivities(DESIGN, ideal, 125.0)["offset"]
+    for drift, end in ((0.5e-3, -40.0), (-0.5e-3, 125.0)):
+        values = np.zeros((3, len(model.CONTRIBUTORS)))
+        values[2, 0] = drift
+        die = model.Die(np.array(DRIFT_TEMPERATURES), values)
+        result = model.trim_die(DESIGN, ideal, target, CURVE, deviation=die, nominal=nominal)
+        hot = ideal_code_vref(7, 125.0) + slope * drift - nominal
+        assert result.code == 7
+        assert result.worst_celsius == end
+        assert result.error == pytest.approx(max(cold, abs(hot)), rel=0.01)
+    assert abs(slope * 0.5e-3) > 5e-3
+
+
+def test_parameter_file_with_drift_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(drifting_data(samples=5)))
+    laws = model.load(path)
+    assert laws.mismatch.deviations.shape == (5, 3, len(model.CONTRIBUTORS))
+    assert laws.mismatch.deviations[4, 2, 0] == pytest.approx(2e-3)
+    assert list(laws.mismatch.temperatures) == DRIFT_TEMPERATURES
+    assert model.solve(DESIGN, laws, 27.0).vbg == pytest.approx(closed_form(DESIGN)[0], abs=2e-6)
+
+
+@pytest.mark.parametrize("garble", ["short", "samples", "temperatures", "missing"])
+def test_garbled_drift_fails(garble):
+    data = drifting_data(samples=5)
+    section = data["mismatch"]
+    if garble == "short":
+        section["deviations"]["r2"] = section["deviations"]["r2"][:-1]
+    elif garble == "samples":
+        section["samples"] = 6
+    elif garble == "temperatures":
+        section["temperatures"] = [27.0, -40.0, 125.0]
+    else:
+        del section["deviations"]["dvbe"]
+    with pytest.raises(model.ModelError):
+        model.parameters_from(data)

@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
-# test_post.py  noise grouping by block and the tree's share
+# test_post.py  noise by block, the tree's share and the counted resistors
 # -----------------------------------------------------------------------------
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -76,3 +77,57 @@ def test_tree_noise_is_four_kt_r_over_the_band(tmp_path):
     assert 5.6e-6 < volts < 5.8e-6
     with pytest.raises(rawfile.RawFileError):
         post.tree_noise(tmp_path / "other.raw", 27.0)
+
+
+def noise_figures(path, capsys):
+    post.noise(path)
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_counted_resistors_known_answer(monkeypatch, capsys):
+    # 3, 1 (switch, swapped for the tree's 1 uV), 2, 1.5 and 0.5 uV in power
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    figures = noise_figures(CASES / "noise_pairs.raw", capsys)
+    assert figures["vn_uvrms"] == pytest.approx(16.5 ** 0.5, abs=1e-3)
+    assert figures["vn_silent_uvrms"] == pytest.approx(14 ** 0.5, abs=1e-3)
+    assert figures["counted_uvrms"] == pytest.approx(2.5 ** 0.5, abs=1e-3)
+    assert figures["counted_resistors"] == 2
+    assert figures["counted_bias_xref1_uvrms"] == pytest.approx(1.5)
+    assert figures["counted_startup_xfeed1_uvrms"] == pytest.approx(0.5)
+    assert figures["noise_bias_uvrms"] == pytest.approx(6.25 ** 0.5, abs=1e-3)
+    assert figures["noise_tree_uvrms"] == pytest.approx(1.0, abs=1e-3)
+
+
+def copy_case(tmp_path):
+    for name in ("noise_pairs.raw", "noise_pairs_tree.raw", "noise_pairs_counted.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path / "noise_pairs.raw"
+
+
+@pytest.mark.parametrize("listed, message", [
+    ("xtop.xloop.xbias.xref1 99475.8\n", "xfeed1"),
+    ("xtop.xloop.xbias.xref1 99475.8\nxtop.xloop.xstartup.xfeed1 498880\nxtop.xloop.xbias.xref2 99481\n", "xref2"),
+    ("xtop.xloop.xbias.xref1 99475.8\nxtop.xloop.xstartup.xfeed1\n", "unreadable"),
+    (None, "cannot read"),
+])
+def test_counted_list_must_match_the_plot(tmp_path, monkeypatch, listed, message):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    path = copy_case(tmp_path)
+    table = tmp_path / "noise_pairs_counted.txt"
+    if listed is None:
+        table.unlink()
+    else:
+        table.write_text(listed)
+    with pytest.raises(measure.MeasureError, match=message):
+        post.noise(path)
+
+
+def test_counted_nan_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    path = copy_case(tmp_path)
+    text = path.read_text().splitlines()
+    text[text.index("\t5.000000000000000e-07")] = "\tnan"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError, match="xfeed1 reads nan"):
+        post.noise(path)

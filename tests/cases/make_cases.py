@@ -14,6 +14,9 @@ diode_temp.raw       written by ngspice itself from diode_temp.sp (run with --ng
 model_garbled.json   a model parameter file cut short inside its PNP table
 trim_sweep.txt       code and VREF as the trim benches write them, codes falling
 trim_garbled.txt     the same with one line cut to a single field
+noise_pairs.raw      integrated noise as top_noise writes it, with two counted resistors,
+noise_pairs_tree.raw and the tree's resistance and the bench's list beside it
+noise_pairs_counted.txt
 """
 import json
 import struct
@@ -68,6 +71,32 @@ def trim_sweep():
     return "".join(f"{code:4d} {1.2 + 1.09e-3 * code:.9f}\n" for code in range(63, -65, -1))
 
 
+# Integrated noise in volts: amplifier 3 uV, one tree switch 1 uV, a bias MOS
+# 2 uV, and the pairs of a bias and a start-up resistor 1.5 and 0.5 uV
+NOISE_PAIRS = {
+    "v(onoise_total)":                                                      16.5 ** 0.5 * 1e-6,
+    "v(onoise_total.m.xtop.xloop.xamp.xpp.msky130_fd_pr__pfet_g5v0d10v5)":  3e-6,
+    "v(onoise_total.m.xtop.xloop.xtree.xs0_64.msky130_fd_pr__nfet_05v0_nvt)": 1e-6,
+    "v(onoise_total.m.xtop.xloop.xbias.xsense.msky130_fd_pr__nfet_g5v0d10v5)": 2e-6,
+    "v(onoise_total_rcount.xtop.xloop.xbias.xref1)":                        1.5e-6,
+    "v(onoise_total_rcount.xtop.xloop.xbias.xref1_thermal)":                1.5e-6,
+    "v(onoise_total_rcount.xtop.xloop.xstartup.xfeed1)":                    0.5e-6,
+    "v(onoise_total_rcount.xtop.xloop.xstartup.xfeed1_thermal)":            0.5e-6,
+}
+# Tree resistance whose thermal noise over 10 Hz to 100 kHz at 27 C is 1 uV
+TREE_OHM = 1e-12 / (4 * 1.380649e-23 * 300.15 * (100e3 - 10))
+
+
+def constants(title, plotname, vectors):
+    """One-point ASCII plot of the given vectors."""
+    lines = [f"Title: {title}", "Date: none", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(vectors)]
+    lines += ["Values:", f" 0\t{list(vectors.values())[0]:.15e}"]
+    lines += [f"\t{value:.15e}" for value in list(vectors.values())[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
 def main():
     whole = binary(TEMPERATURES)
     (HERE / "parabola_up.raw").write_bytes(whole)
@@ -79,6 +108,9 @@ def main():
     (HERE / "model_garbled.json").write_text(garbled_parameters())
     (HERE / "trim_sweep.txt").write_text(trim_sweep())
     (HERE / "trim_garbled.txt").write_text(trim_sweep().replace("  20 1.221800000", "  20"))
+    (HERE / "noise_pairs.raw").write_text(constants("synthetic top_noise", "Integrated Noise", NOISE_PAIRS))
+    (HERE / "noise_pairs_tree.raw").write_text(constants("synthetic tree", "Constant values", {"tree_ohm": TREE_OHM}))
+    (HERE / "noise_pairs_counted.txt").write_text("xtop.xloop.xbias.xref1 99475.8\nxtop.xloop.xstartup.xfeed1 498880\n")
     if "--ngspice" in sys.argv:
         subprocess.run(["ngspice", "-b", "diode_temp.sp"], cwd=HERE, check=True, capture_output=True)
 

@@ -29,18 +29,21 @@ corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
-    VDD ──┬──────────────┬─────────────────────────┬──────────────────────────────────────┐
-          │              │                         │                                      │
-       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐                            │
-       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │                            │
-       └──┬───┘          │ folded      │           └────┬─────┘                            │
-          │   ┌─────────►│ cascode     │                │ VBG ──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
-       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐                   ▲ S0..S6, SB0..SB6
-       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │           ┌───────┴────────┐
-       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │           │ shifter x7     │◄── VDDL
-       lifts PB, VG  │                     │     │ R2: VBG to B  │           │ VDDL to VDD    │◄── TRIM0..TRIM6
-       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │           └────────────────┘
-       VBG           │                     B ◄───┤ Rp: A, B to VSS│
+    VDD ──┬──────────────┬─────────────────────────┬──────────────────┬───────────────────┐
+          │              │                         │                  │                   │
+       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐  VN ┌──┴──────────┐        │
+       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │◄────┤ rail        │◄─ PB NB│
+       └──┬───┘          │ folded      │           │ cascoded │     │ VN: diode   │        │
+          │              │ cascode     │           └────┬─────┘     │ above VBG   │        │
+          │   ┌─────────►│ PMOS input  │                │ VBG ─────►│ VH: follower├─VH─┐   │
+          │   │          │             │                │           └─────────────┘    │   │
+          │   │          │             │                ├──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
+       ┌──┴───┴──┐ INP=A │             │ INN=B   ┌──────┴────────┐                 ▲   │   │
+       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │    S0..S6, SB0..SB6 │   │
+       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │         ┌───────┴───▼───┴┐
+       lifts PB, VG  │                     │     │ R2: VBG to B  │         │ shifter x7     │◄── VDDL
+       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │         │ VDDL to VH     │◄── TRIM0..TRIM6
+       VBG           │                     B ◄───┤ Rp: A, B to VSS│         └────────────────┘
                      │                           └──────┬────────┘
                   ┌──┴───────────────┐                  │ EB
                   │ pnp_array [drawn]│◄─────────────────┘
@@ -53,8 +56,8 @@ The cells are hand-written SPICE subcircuits in `ip/`, except `rnet.sp` and
 `string.sp`, which `ip/resistors.py` writes, and `tree.sp`, which
 `ip/tree.py` writes. The top `ip/ankor.sp` wires them with estimated wire
 loads for the routing between cells. The cells marked drawn have a Magic
-script each in `layout/`. The string, the tree and the shifters are not
-drawn yet.
+script each in `layout/`. The follower, the rail, the string, the tree and
+the shifters are not drawn yet.
 
 The top subcircuit `ankor` has the pins below.
 
@@ -74,12 +77,13 @@ The table lists each cell with its ports.
 | bias | VDD VSS PB PC NB NC | Vgs/R reference on 700 kOhm of res_xhigh_po_0p35, 1 uA, NB leg at 2 IB, PC leg, wide-swing NC leg |
 | startup | VDD VSS PB VG NB VBG START | 4 MOhm feed, PB wake limited to about 1 uA, VG lift that stops once 0.95 VBG passes a threshold, series release on NB and 0.95 VBG |
 | amp | VDD VSS INP INN OUT PB PC NB NC START | PMOS-input folded cascode, NB-limited START pull on the mirror gate, two 30 x 27.5 um MIM units to VSS (3.3 pF) |
-| follower | VDD VG VBG VSS | two nfet_05v0_nvt, W/L 100 in all |
+| follower | VDD VN START VG VBG VSS | two nfet_05v0_nvt, W/L 100 in all, under a native cascode on VN, and a drain feed from START during start-up |
+| rail | VDD VSS PB NB VBG VN VH | VN one NMOS diode above VBG on IB/2, VH a native follower below it with 3.6 pF, neither referred to VDD |
 | pnp_array | EA EB VSS | 5 by 5 pnp_05v5_W3p40L3p40, Q1 at the centre, eight Q2 around it, a ring of 16 dummies |
 | rnet | VBG A B EB VSS | R1 = R2 = 10.234 R3 of res_high_po_1p41 (units of l = 46 um, trims split at the row's ends), Rp of 20 res_high_po_0p35 units of l = 202 um from A and from B |
 | string | VBG T0..T127 VSS | 52 long units below T0, 127 res_high_po_5p73 fine units of l = 8.31 um, one unit and a segment above T127, about 2 uA |
-| tree | T0..T127 S0..S6 SB0..SB6 VREF VSS | binary tree of 254 native NMOS switches, w=2 l=1 |
-| shifter | VDD VDDL VSS IN OUT OUTB | VDDL-to-VDD latch with a defined low side, one per code bit |
+| tree | T0..T127 S0..S6 SB0..SB6 VREF VSS | binary tree of 254 native NMOS switches, w=4 l=1 |
+| shifter | VDD VH VDDL VSS IN OUT OUTB | VDDL-to-VDD latch with a defined low side and two VDDL inverters ahead of it, outputs swinging to VH, one per code bit |
 
 ## 2. Results
 
@@ -232,7 +236,8 @@ The folders hold the following.
 |---|---|
 | `ip/` | the cells and the top level |
 | `layout/` | one Magic script for each drawn cell, and the picture script |
-| `bench/` | ngspice testbenches, the model and trim benches with their decks, the record and datasheet scripts |
+| `bench/` | ngspice testbenches, and the command benches (model, trim, noise) with their decks |
+| `records/` | the scripts that make the records and pictures in `doc/` |
 | `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts, the error model, the trim code law and search, the trim target |
 | `gmid/` | gm/ID tables of the 5 V devices and their sweep |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
