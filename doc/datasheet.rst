@@ -8,7 +8,7 @@ Ankor 1.2 V bandgap voltage reference, SKY130
 Ankor is a trimmable 1.2 V bandgap voltage reference IP for
 power-management chips on the sky130A PDK. It runs from a 2.7 to 3.6 V
 supply over -40 to 125 C, drives a 10 pF MOS gate load at VREF and draws
-20.0 uA at tt. It powers up untrimmed within 36 mV of 3-sigma mismatch
+20.5 uA at tt. It powers up untrimmed within 36 mV of 3-sigma mismatch
 spread plus 20 mV of corner shift around 1.200 V. One trim code on seven
 pins, found once at 27 C, then holds VREF within 6 mV of 1.200 V from -40
 to 125 C.
@@ -20,8 +20,12 @@ resistors Rp from A and from B to VSS scales the bandgap voltage VBG to
 load devices holds the loop's offset low, and a native NMOS source follower
 drives the core. VREF is taken from one of the 128 taps of a res_high_po
 string on VBG through a binary tree of 254 native NMOS switches. Seven level
-shifters take the code pins TRIM0 to TRIM6 from the logic supply VDDL to
-VDD and drive the tree. A constant-Vgs/R bias on res_xhigh_po feeds the
+shifters take the code pins TRIM0 to TRIM6 from the logic supply VDDL and
+drive the tree. Neither the follower's drain nor the tree's switch gates
+follow VDD. A native cascode holds the follower's drain below VN, one NMOS
+diode above VBG, and the shifters' outputs swing to VH, a native follower
+below VN, so a fast supply edge inside the range moves VREF by a few
+millivolts. A constant-Vgs/R bias on res_xhigh_po feeds the
 amplifier, and a resistor-fed start-up wakes the bias and the core, lifts
 the follower gate only until the core conducts, and then turns itself off.
 
@@ -29,26 +33,29 @@ The string holds 52 long units (res_high_po_1p41, l = 46 um) below T0, 127
 fine units (res_high_po_5p73, l = 8.31 um) from T0 to T127, and one long
 unit and a 20 um segment above T127, and it draws about 2 uA. Code 0
 selects T64, 0.9231 of VBG. The amplifier, the PNP array and the core
-resistors are drawn in Magic. The string, the tree and the shifters are
-not drawn yet.
+resistors are drawn in Magic. The follower, the rail, the string, the tree
+and the shifters are not drawn yet.
 
 1.1 Block diagram
 -----------------
 
 ::
 
-    VDD ──┬──────────────┬─────────────────────────┬──────────────────────────────────────┐
-          │              │                         │                                      │
-       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐                            │
-       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │                            │
-       └──┬───┘          │ folded      │           └────┬─────┘                            │
-          │   ┌─────────►│ cascode     │                │ VBG ──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
-       ┌──┴───┴──┐ INP=A │ PMOS input  │ INN=B   ┌──────┴────────┐                   ▲ S0..S6, SB0..SB6
-       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │           ┌───────┴────────┐
-       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │           │ shifter x7     │◄── VDDL
-       lifts PB, VG  │                     │     │ R2: VBG to B  │           │ VDDL to VDD    │◄── TRIM0..TRIM6
-       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │           └────────────────┘
-       VBG           │                     B ◄───┤ Rp: A, B to VSS│
+    VDD ──┬──────────────┬─────────────────────────┬──────────────────┬───────────────────┐
+          │              │                         │                  │                   │
+       ┌──┴───┐  PB PC   ┌┴────────────┐   OUT=VG  ┌┴─────────┐  VN ┌──┴──────────┐        │
+       │ bias ├──NB NC──►│ amp [drawn] ├──────────►│ follower │◄────┤ rail        │◄─ PB NB│
+       └──┬───┘          │ folded      │           │ cascoded │     │ VN: diode   │        │
+          │              │ cascode     │           └────┬─────┘     │ above VBG   │        │
+          │   ┌─────────►│ PMOS input  │                │ VBG ─────►│ VH: follower├─VH─┐   │
+          │   │          │             │                │           └─────────────┘    │   │
+          │   │          │             │                ├──► string ──T0..T127──► tree ──► VREF (10 pF gate load)
+       ┌──┴───┴──┐ INP=A │             │ INN=B   ┌──────┴────────┐                 ▲   │   │
+       │ startup ├─START►│             │◄──┐     │ rnet [drawn]  │    S0..S6, SB0..SB6 │   │
+       └─────────┘   │   └─────────────┘   │     │ R1: VBG to A  │         ┌───────┴───▼───┴┐
+       lifts PB, VG  │                     │     │ R2: VBG to B  │         │ shifter x7     │◄── VDDL
+       senses NB,    A ◄───────────────────┼─────┤ R3: B to EB   │         │ VDDL to VH     │◄── TRIM0..TRIM6
+       VBG           │                     B ◄───┤ Rp: A, B to VSS│         └────────────────┘
                      │                           └──────┬────────┘
                   ┌──┴───────────────┐                  │ EB
                   │ pnp_array [drawn]│◄─────────────────┘
@@ -66,7 +73,7 @@ cells, the string, the tree and the shifters among them, as schematics.
 *Schematic* figures have every cell as a schematic. *Model* figures come
 from the error model (``ankor/model.py``), whose parameters are block
 simulations at the same corner. Unless a table says otherwise, a figure is
-extracted and comes from the CI run of commit a7d1caa (``bash .ci/run`` in
+extracted and comes from the CI run of commit 1e0518e (``bash .ci/run`` in
 a clean clone with an empty HOME, 2026-12-25), read from that run's
 ``build/signoff/ankor/spec/values.csv`` or, where no row holds it, from the
 bench's log in the same run folder. signoff labels every figure of that
@@ -150,6 +157,9 @@ are those of every table in this datasheet.
 4. Electrical characteristics
 =============================
 
+4.1 Specification rows
+----------------------
+
 The table below gives the specification's rows at the three corners,
 untrimmed, with nominal matching unless it names samples. Every figure is
 extracted except the model row. The limits are the specification's, and
@@ -168,30 +178,30 @@ rows marked stretch gate nothing.
      - 1.144 to 1.256
      - 1.1999
      - 1.1978
-     - 1.1950
+     - 1.1949
    * - VREF with VDDL at 0 V (V)
      - 1.144 to 1.256
      - 1.1999
      - 1.1978
-     - 1.1950
+     - 1.1949
    * - Shift from the tt value (mV)
      - at most 20
      -
      - -2.2
-     - -4.9
+     - -5.0
    * - Box-method TC, -40 to 125 C (ppm/C)
      - at most 50
-     - 21.51
-     - 24.23
+     - 21.75
+     - 24.51
      - 22.04
    * - Mean and 3 sigma under mismatch, 30 samples (mV)
      - 1144 to 1256
-     - 1180.9 to 1221.2
-     - 1178.6 to 1219.3
-     - 1175.5 to 1216.3
+     - 1181.6 to 1221.2
+     - 1179.6 to 1219.1
+     - 1175.2 to 1216.9
    * - Output sigma under mismatch, 30 samples (mV)
      - at most 12
-     - 6.72
+     - 6.60
      -
      -
    * - Amplifier input offset sigma, 30 samples (mV)
@@ -202,62 +212,72 @@ rows marked stretch gate nothing.
    * - PSRR at DC (dB)
      - at least 45
      - 81.7
-     - 80.1
+     - 80.0
      - 65.7
    * - PSRR at 100 kHz (dB), stretch
      - at least 30
-     - 31.0
-     - 31.0
-     - 30.5
+     - 45.9
+     - 36.6
+     - 45.6
    * - Loop phase margin (deg)
      - at least 55
-     - 82.1
-     - 82.2
-     - 81.8
+     - 81.5
+     - 81.6
+     - 81.4
    * - Start-up and settling to 1 % after a 10 us ramp (us)
      - at most 50
-     - 18.8
-     - 18.4
-     - 21.6
+     - 18.7
+     - 17.9
+     - 22.4
    * - The same with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and
        3.6 V, slowest of eight (us)
      - at most 50
      - 27.4
-     - 31.3
-     - 23.6
+     - 30.5
+     - 24.1
    * - VREF over its final value after a 1 us, 10 us and 1 ms ramp,
        largest of three (mV)
      - at most 60
-     - 0.23
-     - 0.36
-     - 0.30
+     - 0.16
+     - 0.37
+     - 0.08
    * - Settling to 1 % after the ramp's end, slowest of three (us)
      - at most 50
-     - 14.4
-     - 13.1
-     - 17.3
+     - 14.2
+     - 11.4
+     - 17.2
+   * - VREF's largest distance from its settled value through 2.7 to
+       3.6 V supply edges of 1 us, both directions (mV)
+     - at most 10
+     - 3.12
+     - 3.45
+     - 5.43
+   * - The same with 10 us edges (mV)
+     - at most 10
+     - 1.59
+     - 1.76
+     - 1.91
    * - Supply current (uA)
      - at most 40
-     - 20.01
+     - 20.50
      -
      -
    * - Output noise, 10 Hz to 100 kHz (uVrms), stretch
      - at most 200
-     - 186.8
-     - 170.1
-     - 214.8 (missed)
+     - 187.3
+     - 169.9
+     - 215.6 (missed)
    * - Model VREF less the transistors' (mV), model
      - -3 to 3
      - 0.025
      - 0.028
-     - 0.083
+     - 0.123
 
 The run ended ``SIGNOFF PASS`` on all four configurations (amp, ankor,
-pnp_array and rnet) in 22 minutes. The noise stretch row misses at ff_hot,
-where the amplifier gives 174.4 of the 214.8 uVrms (section 9). PSRR at
-100 kHz, also a stretch row, is met with 0.5 dB to spare at ff_hot.
-top_tran also prints the supply current at ss_cold (18.4 uA) and ff_hot
-(20.9 uA), which no row judges. The trim rows are in section 6.
+pnp_array and rnet). The noise stretch row misses at ff_hot, where the
+amplifier dominates (section 9). top_tran also prints the supply current
+at ss_cold (18.9 uA) and ff_hot (21.4 uA), which no row judges. The trim
+rows are in section 6.
 
 The same run applied each planted fault and saw the row it names fail.
 With the start-up's wake device on NB, row ``startup`` reads 150 us at
@@ -265,6 +285,66 @@ every corner, the run's length, because VREF never settles inside the
 untrimmed window. With one Q2 emitter strapped to the base ring, row
 ``model`` misses by 27.0 to 46.4 mV at the three corners, because the
 transistors' VREF falls while the model keeps the design's 1 to 8.
+
+4.2 Output source impedance
+---------------------------
+
+VREF is taken from the trim string through the switch tree, so it is a
+resistive source meant for MOS gates. The table gives the pin's own
+impedance, without the 10 pF gate load, from bench top_zout, which probes
+VREF with an AC current after a power-up at each code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source impedance (kOhm)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code 0, DC
+     - 69.6
+     - 70.8
+     - 70.8
+   * - Code 0, 100 kHz
+     - 72.0
+     - 73.0
+     - 73.7
+   * - Code -64, DC
+     - 94.5
+     - 98.6
+     - 93.0
+   * - Code +63, DC
+     - 42.2
+     - 40.4
+     - 46.3
+
+The impedance is the tap's own resistance in the string (about 46 kOhm at
+code 0) plus the tree's, and falls toward the top code. At 100 kHz it is
+2 to 3 kOhm higher, because the loop's output impedance at VBG rises with
+frequency. A mean load current of at most 5.0 nA keeps the error under
+0.5 mV at every code and corner (0.5 mV over 98.6 kOhm). A sampling load,
+such as a comparator that samples VREF onto a capacitor, draws its charge
+from the 10 pF gate load first, so a charge of at most 5 fC per sampling
+event moves VREF by at most 0.5 mV. VREF then recovers to within 0.1 mV in
+at most 1.8 us (98.6 kOhm times 11 pF, the load and about 1 pF of the
+pin's own, times ln 5). Events closer together add up, and their mean
+current must also meet the DC limit. A load that needs more must be
+buffered.
+
+4.3 Supply edges
+----------------
+
+Bench top_line powers the reference up, moves the supply to 2.7 V, steps
+it to 3.6 V and back, each edge 1 us or 10 us long, and reads VREF's
+largest distance from the value it settles to after each edge. Before the
+repair in design failures, section 6.1, a 1 us edge moved VREF by 27 mV at
+every corner. The follower's drain now sits under a native cascode whose
+gate is referred to VBG, and the tree's switch gates swing to VH, so VDD
+reaches neither. What is left at ff_hot, 5.4 mV for a 1 us edge, comes
+with a move of 9.2 mV at VBG, whose path has not been traced further. A
+regulator that tracks VREF with a gain of 1.5 passes at most
+8.1 mV of it on.
 
 5. Untrimmed error budget
 =========================
@@ -283,7 +363,7 @@ covers.
      - Source
    * - 3 sigma of mismatch at tt
      - 36
-     - 20.2 from 30 samples (CI), 20.3 from 300 samples (``make
+     - 19.8 from 30 samples (CI), 20.8 from 300 samples (``make
        mismatch``)
      - extracted
    * - 3 sigma of mismatch at tt, model
@@ -292,7 +372,7 @@ covers.
      - model
    * - Corner shift, largest
      - 20
-     - 4.9 (ff_hot)
+     - 5.0 (ff_hot)
      - extracted
 
 The 300-sample record (``mismatch.rst``) and the model sweep
@@ -386,22 +466,22 @@ makes it.
    * - Transistors' VREF, the bench's own run (V)
      - 1.199910
      - 1.197750
-     - 1.194970
+     - 1.194930
    * - Model less transistors (mV)
      - 0.025
      - 0.028
-     - 0.083
+     - 0.123
    * - Model less transistors, worst of the 128 codes (mV)
-     - 0.032 (code -26)
-     - 0.039 (code -38)
-     - 0.097 (code -36)
+     - 0.024 (code +48)
+     - 0.019 (code +48)
+     - 0.115 (code -64)
    * - Model box-method TC (ppm/C)
      - 21.22
-     - 23.90
+     - 23.89
      - 22.04
    * - Transistors' TC, top_tc (ppm/C)
-     - 21.51
-     - 24.23
+     - 21.75
+     - 24.51
      - 22.04
    * - Model VBG (V)
      - 1.2999
@@ -416,13 +496,13 @@ makes it.
      - 2.4
      - -44.0
    * - Amplifier and follower gain to VBG (dB)
-     - 97.3
+     - 97.4
      - 98.5
      - 84.5
    * - Model output sigma, 30 block samples (mV)
-     - 6.77
+     - 6.79
      - 6.86
-     - 6.96
+     - 6.98
 
 The model holds the PNP's VBE(I, T) from a run at the same corner, because
 the kit's resistor corner also moves the PNP's saturation current. Solved
@@ -455,37 +535,37 @@ of each hold.
    * - -63
      - 1000001
      - T1
-     - 1.131473
+     - 1.131492
    * - -32
      - 1100000
      - T32
-     - 1.165141
+     - 1.165169
    * - -1
      - 1111111
      - T63
-     - 1.198827
+     - 1.198833
    * - 0
      - 0000000
      - T64
-     - 1.199911
+     - 1.199929
    * - +1
      - 0000001
      - T65
-     - 1.200999
+     - 1.201005
    * - +2
      - 0000010
      - T66
-     - 1.202079
+     - 1.202095
    * - +32
      - 0100000
      - T96
-     - 1.234681
+     - 1.234687
    * - +63
      - 0111111
      - T127
-     - 1.268379
+     - 1.268375
 
-The steps average 1.087 mV at tt, 1.092 mV at ss_cold and 1.074 mV at
+The steps average 1.086 mV at tt, 1.092 mV at ss_cold and 1.074 mV at
 ff_hot. The figure shows VREF and the step at every code and corner, drawn
 by ``records/trim_plots.py`` from the CI run.
 
@@ -520,54 +600,134 @@ corner's process, supply and resistor corner (section 6.3).
      - 1.2626
    * - Smallest and largest step between neighbouring codes (mV)
      - 0.3 to 1.2
-     - 1.077 to 1.096
-     - 1.077 to 1.101
-     - 1.061 to 1.085
+     - 1.064 to 1.109
+     - 1.064 to 1.119
+     - 1.061 to 1.103
    * - Model less transistors, worst of 128 codes (mV), model
      - at most 0.5
-     - 0.032
-     - 0.039
-     - 0.097
+     - 0.024
+     - 0.019
+     - 0.115
    * - Trimmed at 27 C, largest distance from 1.200 V over -40 to 125 C
        (mV)
      - at most 6
      - 2.18
-     - 3.24
+     - 3.30
      - 2.52
    * - The same, worst of 30 samples (mV)
      - at most 6
-     - 4.50
+     - 5.56
      -
      -
    * - VREF moved by the off switches' leakage, worst of four codes (mV)
      - at most 0.3
      - 0.027
      - 0.030
-     - 0.088
+     - 0.134
    * - Shifter output with VDDL at 0 V and its input low (uV)
      - within 100 mV of VSS
-     - 0.014
-     - 0.011
-     - 0.232
+     - 0.009
+     - 0.062
+     - 0.015
+   * - Shifter output with VDDL at 0 V and its input at 1.98 V (uV)
+     - within 100 mV of VSS
+     - 0.36
+     - 0.49
+     - 0.53
+   * - VREF with VDDL at 0 V and every code pin at 1.98 V, less its
+       code-0 value (mV)
+     - within 0.5
+     - 0.000
+     - 0.000
+     - 0.000
    * - Highest shifter output while VDD ramps, VDDL at 0 V (mV)
      - within 100 mV of VSS
-     - 3.7
-     - 4.5
-     - 2.9
+     - 1.8
+     - 1.8
+     - 1.6
 
 Code -64 lies below 1.140 V and code +63 above 1.260 V at every corner, so
 a die anywhere in the untrimmed window of 1.144 to 1.256 V can reach the
 target. At the 15 crossings of the ranges (``crossings.rst``, schematic)
 the steps lie between 1.039 and 1.101 mV, code -64 gives at most 1.128 V
-and code +63 at least 1.262 V. The tree's series resistance from VREF to
-T64 is 17.7 kOhm at tt, 19.2 kOhm at ss_cold and 21.4 kOhm at ff_hot
-(tree_dc). The shifter in its default state draws 0.014 nA from VDD at tt
-and 0.25 nA at ff_hot (shifter_dc).
+and code +63 at least 1.262 V. The crossings were run before the switch gate
+rail was added, and have not been run again. The tree's series resistance
+from VREF to T64 is 23.4 kOhm at tt, 19.9 kOhm at ss_cold and 28.9 kOhm
+at ff_hot with its gates at VH, 2.04, 2.05 and 2.02 V (tree_dc,
+shifter_dc). The shifter in its default state draws 0.007 nA from VDD at
+tt and 0.13 nA at ff_hot (shifter_dc).
+
+The code may change while the reference runs. Bench top_code_step drives
+the pins through 1 kOhm with 5 ns edges from one code to the next, holds
+each for 20 us, and reads how far VREF goes beyond the band between the
+two codes' settled values and how long it takes to come within 0.5 mV of
+the new one. The table gives the pairs that it tries, each as excursion
+(mV) and settling (us). A change between -1 and 0 flips every bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0 to -1
+     - 2.84, 1.81
+     - 2.24, 1.57
+     - 4.27, 2.16
+   * - -1 to 0
+     - 2.20, 1.87
+     - 2.33, 1.70
+     - 3.70, 2.18
+   * - 0 to +63
+     - 0.49, 1.89
+     - 0.48, 1.85
+     - 0.45, 2.05
+   * - +63 to -64
+     - 1.15, 5.21
+     - 1.11, 5.62
+     - 1.13, 4.98
+   * - -64 to +63
+     - 0.94, 4.62
+     - 0.90, 4.42
+     - 0.87, 5.08
+   * - +63 to 0
+     - 0.66, 3.47
+     - 0.89, 3.63
+     - 0.58, 3.49
+   * - 0 to -64
+     - 0.41, 4.69
+     - 0.30, 5.03
+     - 0.48, 4.49
+   * - -64 to 0
+     - 0.15, 3.37
+     - 0.12, 3.54
+     - 0.19, 3.35
+   * - 0 to +31
+     - 1.26, 2.33
+     - 0.27, 2.41
+     - 2.15, 2.33
+   * - +31 to +32
+     - 2.16, 1.53
+     - 1.31, 1.26
+     - 3.23, 1.86
+   * - +32 to +31
+     - 1.86, 1.59
+     - 1.13, 1.32
+     - 2.90, 1.92
+
+The excursion is the switch gates' charge, coupled into the taps as the
+tree's levels change over a few nanoseconds, and it is at most 4.3 mV. With
+the shifters' outputs on VDD it was 16.3 mV at tt and 18.9 mV at ff_hot
+(top_code_step on commit cff5d38). VREF then settles through the tap's
+resistance and the 10 pF load, within 0.5 mV in at most 5.6 us, so a load
+must not rely on VREF for about 6 us after the code changes.
 
 Two planted faults cover the tree. With the switch of code +20 wired to
 its neighbour's tap, row ``trim_step`` fails at every corner (steps from
--0.012 to 2.19 mV) and row ``model_trim`` fails at every corner (1.12 to
-1.15 mV), because the model takes its tap ratios from the string's counts.
+-0.008 to 2.19 mV) and row ``model_trim`` fails at every corner (1.11 to
+1.18 mV), because the model takes its tap ratios from the string's counts.
 
 6.3 Trim target and search
 --------------------------
@@ -605,33 +765,34 @@ the 30 samples at tt.
      - Trimmed, -40 to 125 C (V)
      - Distance (mV)
    * - tt
-     - 1.199945
+     - 1.199944
      - +2
-     - 1.202104
-     - 1.197957 to 1.202184
+     - 1.202119
+     - 1.197896 to 1.202183
      - 2.18 at 45 C
    * - ss_cold
-     - 1.201526
-     - 0
      - 1.201524
-     - 1.196763 to 1.201547
-     - 3.24 at 125 C
+     - 0
+     - 1.201542
+     - 1.196705 to 1.201544
+     - 3.30 at 125 C
    * - ff_hot
-     - 1.198449
+     - 1.198448
      - +3
-     - 1.201687
-     - 1.197476 to 1.201838
+     - 1.201690
+     - 1.197476 to 1.201839
      - 2.52 at -40 C
    * - 30 samples at tt
-     - 1.188177 to 1.214672
-     - -11 to +13
-     - 1.201576 to 1.202581
-     - 1.195500 to 1.202677
-     - 2.02 to 4.50
+     - 1.188829 to 1.211766
+     - -9 to +12
+     - 1.201525 to 1.202571
+     - 1.194441 to 1.203365
+     - 2.30 to 5.56
 
-The first guess was kept on 28 of the 30 samples, and on the other two the
-nearest code lay one above it. The trimmed error over the samples has a
-mean of 2.93 mV and a sigma of 0.65 mV.
+The first guess was kept on 29 of the 30 samples. The trimmed error over
+the samples has a mean of 3.15 mV and a sigma of 0.86 mV. These are not
+the dice of the runs before the switch gate rail, because its devices take
+their own draws from the seeded sequence.
 
 6.4 Trimmed error
 -----------------
@@ -647,31 +808,32 @@ the run it comes from.
      - Figure
      - Source
    * - Nominal bow over temperature
-     - the nominal trimmed curve spans 4.23 mV at tt, 4.78 mV at ss_cold
-       and 4.36 mV at ff_hot, so at best it lies within 2.11, 2.39 and
+     - the nominal trimmed curve spans 4.29 mV at tt, 4.84 mV at ss_cold
+       and 4.36 mV at ff_hot, so at best it lies within 2.14, 2.42 and
        2.18 mV of 1.200 V
      - bench trim, CI
    * - Half a step
      - at most 0.55 mV at tt, and the 30 samples' trimmed VREF at 27 C
-       lies -0.46 to +0.55 mV from the target
+       lies -0.51 to +0.54 mV from the target
      - top_codes and bench trim, CI
    * - Head drift of the fine units
      - the fine units' heads have no temperature coefficient, so the taps
        drift against the long units over -40 to 125 C, by 0.59 mV at
-       code -64 and by at most 0.12 mV at the codes used (-11 to +13)
-     - the model solved with the CI run's tt parameters
+       code -64 and by at most 0.12 mV at codes -11 to +13, which hold
+       the codes used (-9 to +12)
+     - the model solved with the tt parameters of the CI run of commit
+       a7d1caa
    * - The die's own residue
-     - the 30 samples' trimmed curves span 3.85 to 6.52 mV against
-       4.23 mV nominal, and their midpoints lie -1.26 to +0.42 mV from
+     - the 30 samples' trimmed curves span 4.05 to 7.48 mV against
+       4.29 mV nominal, and their midpoints lie -1.90 to +0.50 mV from
        1.200 V
      - bench trim, CI
 
-At tt the nominal bow (2.11 mV) and the chosen code's residue (+0.07 mV at
-27 C) make the 2.18 mV of the row. The worst sample (28) kept code 0 and
-read 1.201991 V at 27 C, 0.04 mV from the target, but of the seven points
-its curve peaks at 27 C rather than 45 C and falls to 4.50 mV below
-1.200 V at 125 C. One code
-set at one temperature cannot correct such a die's own bow. The figure
+At tt the nominal bow (2.14 mV) and the chosen code's residue (+0.09 mV at
+27 C) make the 2.18 mV of the row. The worst sample (17) kept code +12 and
+read 1.201753 V at 27 C, 0.28 mV from the target, but its curve peaks near
+27 C and falls to 5.56 mV below 1.200 V at 125 C, a span of 7.3 mV. One
+code set at one temperature cannot correct such a die's own bow. The figure
 shows the nominal curves and the 30 samples, drawn by
 ``records/trim_plots.py`` from the CI run.
 
@@ -692,15 +854,16 @@ on commit 2bad7eb.
 8. Start-up and stability
 =========================
 
-After a 10 us supply ramp VREF settles within 1 % in 18.8 us at tt,
-18.4 us at ss_cold and 21.6 us at ff_hot, and overshoots its final value by
-at most 0.013 %. Once the loop runs, the start-up's node S sits at 14 mV
+After a 10 us supply ramp VREF settles within 1 % in 18.7 us at tt,
+17.9 us at ss_cold and 22.4 us at ff_hot, and overshoots its final value by
+at most 0.016 %. Once the loop runs, the start-up's node S sits at 14 mV
 and its feed resistor carries 0.82 uA at tt, which the supply current
 includes.
 
 .. image:: startup.png
 
-The figure above is from the top_tran runs of ``python3 records/datasheet.py``.
+The figure above is from the top_tran runs of ``python3 records/datasheet.py``
+on commit 2bad7eb, before the cascode and the switch gate rail.
 Supply ramps from 1 us to 1 ms leave VREF clean at every corner. The table
 gives the overshoot over the final value and the settling to 1 % after
 the ramp's end (top_ramp). A settling time of 0 means that VREF was
@@ -718,23 +881,23 @@ already within 1 % when the ramp ended.
      - ss_cold
      - ff_hot
    * - 1 us
-     - 0.13
-     - 0.13
-     - 0.11
-     - 14.4
-     - 13.1
-     - 17.3
-   * - 10 us
      - 0.14
-     - 0.12
-     - 0.12
-     - 8.8
-     - 8.5
-     - 11.6
+     - 0.15
+     - 0.08
+     - 14.2
+     - 11.4
+     - 17.2
+   * - 10 us
+     - 0.13
+     - 0.18
+     - 0.08
+     - 8.7
+     - 7.9
+     - 12.4
    * - 1 ms
-     - 0.23
-     - 0.36
-     - 0.30
+     - 0.16
+     - 0.37
+     - 0.08
      - 0
      - 0
      - 0
@@ -747,15 +910,15 @@ run.
 The start-up is slower than the 25 us that the design aimed at with a
 3-sigma amplifier offset. With 2.4 mV of either sign at -40 and 125 C and
 at 2.7 and 3.6 V, the slowest of the eight cases settles in 27.4 us at tt,
-31.3 us at ss_cold and 23.6 us at ff_hot (``startup_offset``). The slowest
-case is ss at 125 C and 2.7 V with -2.4 mV, and the sign of the offset
-moves it by less than 0.03 us. The lift now stops at the release
+30.5 us at ss_cold and 24.1 us at ff_hot (``startup_offset``). The slowest
+case is ss at 125 C and 2.7 V with -2.4 mV. The lift now stops at the release
 threshold and the weaker wake brings NB up later, which is the price of
 the clean ramps above (design failures, section 1.6). The row allows
 50 us.
 
-The figure shows that slowest case, from ``make plots``
-(``records/startup_plot.py ss_cold``) on commit 2bad7eb. START follows the
+The figure shows that slowest case as it was on commit 2bad7eb, before
+the cascode and the switch gate rail, from ``make plots``
+(``records/startup_plot.py ss_cold``). START follows the
 ramp, the lift carries VBG to about 0.68 V, and START falls at the ramp's
 end. The amplifier's diode node stays near VDD until about 15 us, when the
 amplifier's bias comes up; START pulses once more at 16 us as the loop
@@ -776,17 +939,17 @@ the table gives it from the CI run.
      - ss_cold
      - ff_hot
    * - Loop gain at 1 Hz (dB)
-     - 78.2
+     - 78.3
      - 80.3
      - 62.4
    * - Unity-gain frequency (kHz)
-     - 76.2
-     - 80.5
-     - 62.1
+     - 77.9
+     - 81.5
+     - 62.5
    * - Phase margin (deg)
-     - 82.1
-     - 82.2
-     - 81.8
+     - 81.5
+     - 81.6
+     - 81.4
    * - Fold margin of the amplifier's sinks (mV)
      - 186
      - 194
@@ -797,8 +960,9 @@ and capacitors) the unity-gain frequency reaches 131.8 kHz with 80.3
 degrees of margin. The least margin of the 15 crossings is 80.2 degrees
 (ff, 3.6 V, 125 C, low resistors and capacitors, the bias resistor's
 coefficient restored), and the least fold margin 134.5 mV (schematic,
-``crossings.rst``). The figure is from the top_loop runs of
-``python3 records/datasheet.py``.
+``crossings.rst``, run before the cascode and the switch gate rail). The
+figure is from the top_loop runs of ``python3 records/datasheet.py`` on
+commit 2bad7eb.
 
 .. image:: loop_gain.png
 
@@ -806,8 +970,11 @@ coefficient restored), and the least fold margin 134.5 mV (schematic,
 =============================
 
 PSRR is the ratio of a supply ripple to the ripple at VREF, through 1 Ohm
-of supply resistance. It is 81.7 dB at DC and 31.0 dB at 100 kHz at tt.
-The figure is from the top_psrr runs of ``python3 records/datasheet.py``.
+of supply resistance. It is 81.7 dB at DC and 45.9 dB at 100 kHz at tt,
+where it was 31.0 dB before the follower's drain was cascoded and the
+switch gates were moved to VH. The figure is from the top_psrr runs of
+``python3 records/datasheet.py`` on commit 2bad7eb, before that change,
+and shows the old 100 kHz figure.
 
 .. image:: psrr.png
 
@@ -818,7 +985,13 @@ through the loop's own transfer, taken from the amplifier's AC run. The
 tree's switches carry no current, and their channel noise in .noise is not
 4kT times their on-resistance (design failures, section 5.3). top_noise
 therefore leaves the switches out and counts the tree as a resistor of its
-on-resistance at the operating point, 17.2 kOhm at tt.
+on-resistance at the operating point, 23.2 kOhm at tt. The kit's
+res_xhigh_po has a behavioural body that is silent in .noise, so top_noise
+places a noiseless -R and a noisy +R across each of the 36 such bodies in
+the bias and the start-up, with R the body's V/I at the operating point.
+The pairs carry no net current and add 4kT/R each (row ``noise_pair``
+checks one against 4kT/R within 0.001 %). They add 3.0 uVrms of their own
+at tt, which moves the total from 187.31 to 187.34 uVrms.
 
 .. list-table::
    :header-rows: 1
@@ -828,33 +1001,37 @@ on-resistance at the operating point, 17.2 kOhm at tt.
      - uVrms
      - Model, by contributor (uVrms)
    * - Amplifier (amp)
-     - 135.6
-     - Amplifier with its bias and follower: 138.8
-   * - Bias and follower
-     - 11.4 and 1.4
+     - 136.0
+     - Amplifier with its bias and follower: 139.5
+   * - Bias, with its counted resistors, and follower
+     - 11.8 and 1.4
      - (in the amplifier's figure)
+   * - Rail
+     - 0.6
+     - (not modelled)
    * - PNP array
-     - 114.1
-     - Q1 94.8, the Q2 units 67.3, together 116.2
+     - 114.4
+     - Q1 94.9, the Q2 units 67.4, together 116.4
    * - Core resistors (rnet)
-     - 57.1
-     - R1 8.6, R2 24.1, R3 52.1, Rp 6.0, together 58.4
+     - 57.3
+     - R1 8.7, R2 24.2, R3 52.4, Rp 6.0, together 58.7
    * - String
      - 8.5
      - 8.7
-   * - Tree, as 17.2 kOhm
-     - 5.3
+   * - Tree, as 23.2 kOhm
+     - 6.2
      - (not modelled)
    * - Shifters, start-up and testbench
-     - under 0.02 each
+     - under 0.05 each
      -
    * - Total
-     - 186.8
-     - 190.4
+     - 187.3
+     - 191.1
 
-At ff_hot the total is 214.8 uVrms, of which the amplifier gives 174.4 and
-the tree 6.8 (20.9 kOhm). The figure shows the densities at tt from the
-top_noise run of ``python3 records/datasheet.py``, the model's dashed.
+At ff_hot the total is 215.6 uVrms, of which the amplifier gives 175.1,
+the tree 7.9 (28.7 kOhm) and the counted res_xhigh_po bodies 5.8. The
+figure shows the densities at tt from the top_noise run of
+``python3 records/datasheet.py`` on commit 2bad7eb, the model's dashed.
 
 .. image:: noise_density.png
 
@@ -922,6 +1099,9 @@ dummies at each end. Pictures are in ``amp_layout.png``,
 ===========
 
 The runs that are too long for CI are kept as records, each naming its run.
+The scripts that make them are in ``records/``. The crossings, the
+datasheet curves and the slowest start-up were made before the cascode and
+the switch gate rail, and have not been run again on them.
 
 .. list-table::
    :header-rows: 1
@@ -937,8 +1117,8 @@ The runs that are too long for CI are kept as records, each naming its run.
        most 30.7 us, steps 1.039 to 1.101 mV
    * - 300 mismatch samples at tt (``mismatch.rst``)
      - ``make mismatch``
-     - commit b299f75, VREF sigma 6.763 mV (95 %: 6.262 to 7.353), offset
-       sigma 0.589 mV (95 %: 0.545 to 0.640)
+     - commit 1e0518e, VREF sigma 6.923 mV (95 %: 6.410 to 7.526), offset
+       sigma 0.589 mV (95 %: 0.545 to 0.640), 5.6 minutes on eight cores
    * - Model sweep at tt (``model_sweep.rst``)
      - ``make model-sweep``
      - commit b299f75, 10,000 dice from 300 block samples, VREF sigma
@@ -956,7 +1136,7 @@ The runs that are too long for CI are kept as records, each naming its run.
        ``ramp.png``)
      - ``make trim-plots``
      - ``records/trim_plots.py`` on the folder of the CI run of commit
-       a7d1caa
+       1e0518e
    * - Slowest start-up with offset (``startup_slowest.png``)
      - ``make plots``
      - commit 2bad7eb, extracted, ss at 125 C and 2.7 V with -2.4 mV

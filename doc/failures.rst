@@ -402,7 +402,9 @@ the same-sample check allows 0.2 mV, a fifth of a step, against about
 
 A supply step from 2.7 to 3.6 V in 1 us moved VREF by 27.3 mV and VBG by
 14.8 mV at tt (top_line, ``signoff sim`` on the schematic top of commit
-cff5d38, extracted core). Two paths shared it. The follower's drain sat on
+cff5d38, extracted core). Two paths shared it. With the follower's drain on
+a quiet source VREF still moved 23.1 mV, and with the shifters on a quiet
+source 8.8 mV (Ankor design review, R-1). The follower's drain sat on
 VDD, and its gate-drain capacitance put the edge onto VG and so onto VBG.
 The shifters' output stages ran from VDD, so every switch gate of the tree
 that was high rose with the supply, and its overlap and channel charge
@@ -411,8 +413,8 @@ native cascode whose gate VN is one NMOS diode above VBG, and the
 shifters' outputs swing to VH, a native follower below VN. Neither rail
 is referred to VDD. The same step now moves VREF by 3.1 mV at tt, 3.4 mV
 at ss_cold and 5.4 mV at ff_hot (VBG 4.4, 4.0 and 9.2 mV), and a 10 us
-edge by at most 1.9 mV. The PSRR at 100 kHz rose from 31.0 to 45.9 dB at
-tt. The row ``line_step`` keeps the case.
+edge by at most 1.9 mV (CI run of commit 1e0518e). The PSRR at 100 kHz
+rose from 31.0 to 45.9 dB at tt. The row ``line_step`` keeps the case.
 
 6.2 A rail that waited for the bias
 -----------------------------------
@@ -440,8 +442,8 @@ between even and odd codes, against 1.077 to 1.096 mV before the rail. The
 follower's gate now sits behind 190 kOhm and 1.8 pF, and VH has 3.6 pF of
 its own, so the dip is 0.15 V and the sweep reads 1.064 to 1.109 mV. The
 largest excursion of VREF beyond the two codes' values through a code
-change fell from 16.3 mV (shifters on VDD) to 1.9 mV at tt
-(top_code_step).
+change fell from 16.3 mV (shifters on VDD, top_code_step on commit
+cff5d38) to 2.8 mV at tt (CI run of commit 1e0518e).
 
 6.4 A code pin set without VDDL
 -------------------------------

@@ -2,7 +2,7 @@
 
 Ankor is a 1.2 V bandgap voltage reference IP on SKY130 for
 power-management chips. It runs from a 2.7 to 3.6 V rail over -40 to 125 C,
-drives a 10 pF MOS gate load, and draws about 20 uA at tt (section 2). It
+drives a 10 pF MOS gate load, and draws about 20.5 uA at tt (section 2). It
 starts untrimmed at 1.200 V, with an output error before trim budgeted at
 36 mV of 3-sigma mismatch spread plus 20 mV of corner shift. One
 chip-level trim code, loaded later through seven pins at logic levels,
@@ -11,20 +11,24 @@ then brings VREF within a few millivolts of 1.200 V over temperature.
 The core is an emitter-side Kuijk loop with a 1:8 pair of substrate PNPs and
 res_high_po ratio resistors. A PMOS-input folded cascode amplifier with
 1400 um2 input devices holds the loop's offset near 0.59 mV sigma at tt
-(section 2.4), and a native NMOS follower drives the core. A pair of
-res_high_po resistors Rp from A and from B to VSS scales the bandgap
-voltage VBG to 1.30 V, so that a trim string below it can reach 1.200 V
-from any die in the untrimmed window. VREF is taken from one of the
-string's 128 taps through a tree of native NMOS switches, whose code comes
-from the pins TRIM0 to TRIM6 through level shifters from the logic supply
-VDDL to VDD. With VDDL absent or the code at 0, the untrimmed tap is
-selected. A constant-Vgs/R bias on res_xhigh_po feeds the amplifier, and a
+(section 2.4), and a native NMOS follower under a native cascode drives
+the core. A pair of res_high_po resistors Rp from A and from B to VSS
+scales the bandgap voltage VBG to 1.30 V, so that a trim string below it
+can reach 1.200 V from any die in the untrimmed window. VREF is taken from
+one of the string's 128 taps through a tree of native NMOS switches, whose
+code comes from the pins TRIM0 to TRIM6 through level shifters from the
+logic supply VDDL. A small rail cell makes VN, one NMOS diode above VBG,
+for the cascode's gate, and VH, about 2.0 V, for the shifters' outputs, so
+neither the follower's drain nor the switch gates follow VDD and a supply
+edge inside the range moves VREF by a few millivolts. With VDDL absent or
+the code at 0, the untrimmed tap is selected, even with the pins driven
+high. A constant-Vgs/R bias on res_xhigh_po feeds the amplifier, and a
 resistor-fed start-up wakes the bias and the core, lifts the follower gate
 only until the core conducts, and then turns itself off. The amplifier, the
 PNP array and the core resistors are drawn, and every whole-reference
 figure is simulated on their extracted netlists. An error model of the core
 and the string (`ankor/model.py`), built from block runs at the same
-corner, agrees with the transistors' VREF within 0.1 mV at every code and
+corner, agrees with the transistors' VREF within 0.13 mV at every code and
 corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
@@ -90,11 +94,11 @@ The table lists each cell with its ports.
 ### 2.1 The specification's rows
 
 The table below holds the specification's rows from the CI run of commit
-a7d1caa (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25,
-22 minutes), read from that run's `build/signoff/ankor/spec/values.csv`.
-Every row is taken untrimmed, at code 0 with the code pins driven from
-VDDL. The corners come from the extracted netlists of the drawn cells (amp,
-pnp_array, rnet), with the other cells as schematics; signoff labels them
+1e0518e (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25),
+read from that run's `build/signoff/ankor/spec/values.csv`. Every row is
+taken untrimmed, at code 0 with the code pins driven from VDDL. The
+corners come from the extracted netlists of the drawn cells (amp,
+pnp_array, rnet), with the other cells as schematics. signoff labels them
 "schematic" in values.csv all the same, and the run's `cells.spice` is the
 record of what was simulated. The model row compares the error model's
 VREF with its bench's own run of the whole reference.
@@ -102,29 +106,30 @@ VREF with its bench's own run of the whole reference.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Output voltage, typical corner (V) | 1.144 to 1.256 | 1.1999 | | | met |
-| Output voltage, every corner (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1950 | met |
-| Corner shift from tt (mV) | at most 20 | | -2.2 | -4.9 | met (goal 4.939) |
-| Box-method TC, -40 to 125 C (ppm/C) | at most 50 | 21.51 | 24.23 | 22.04 | met |
-| Mean +- 3 sigma under mismatch, 30 samples (mV) | 1144 to 1256 | 1180.9 to 1221.2 | 1178.6 to 1219.3 | 1175.5 to 1216.3 | met |
-| Output sigma under mismatch, 30 samples (mV) | at most 12 | 6.72 | | | met |
+| Output voltage, every corner (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1949 | met |
+| Corner shift from tt (mV) | at most 20 | | -2.2 | -5.0 | met |
+| Box-method TC, -40 to 125 C (ppm/C) | at most 50 | 21.75 | 24.51 | 22.04 | met |
+| Mean +- 3 sigma under mismatch, 30 samples (mV) | 1144 to 1256 | 1181.6 to 1221.2 | 1179.6 to 1219.1 | 1175.2 to 1216.9 | met |
+| Output sigma under mismatch, 30 samples (mV) | at most 12 | 6.60 | | | met |
 | Amplifier offset sigma, 30 samples (mV) | at most 0.8 | 0.562 | | | met |
-| PSRR at DC (dB) | at least 45 | 81.7 | 80.1 | 65.7 | met |
-| PSRR at 100 kHz (dB), stretch | at least 30 | 31.0 | 31.0 | 30.5 | met |
-| Loop phase margin (deg) | at least 55 | 82.1 | 82.2 | 81.8 | met |
-| Start-up and settling to 1 % after a 10 us ramp (us) | at most 50 | 18.8 | 18.4 | 21.6 | met |
-| Supply current (uA) | at most 40 | 20.01 | | | met |
-| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 186.8 | 170.1 | 214.8 | missed at ff_hot |
-| Model VREF less the transistors' (mV) | -3 to 3 | 0.025 | 0.028 | 0.083 | met |
-| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V, slowest of 8 (us) | at most 50 | 27.4 | 31.3 | 23.6 | met |
+| PSRR at DC (dB) | at least 45 | 81.7 | 80.0 | 65.7 | met |
+| PSRR at 100 kHz (dB), stretch | at least 30 | 45.9 | 36.6 | 45.6 | met |
+| Loop phase margin (deg) | at least 55 | 81.5 | 81.6 | 81.4 | met |
+| Start-up and settling to 1 % after a 10 us ramp (us) | at most 50 | 18.7 | 17.9 | 22.4 | met |
+| Supply current (uA) | at most 40 | 20.50 | | | met |
+| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 187.3 | 169.9 | 215.6 | missed at ff_hot |
+| Model VREF less the transistors' (mV) | -3 to 3 | 0.025 | 0.028 | 0.123 | met |
+| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V, slowest of 8 (us) | at most 50 | 27.4 | 30.5 | 24.1 | met |
 
-The run ended `SIGNOFF PASS` on all four configurations, and
-`signoff/pending` is empty. The noise row is a stretch row, so its miss at
-ff_hot is printed and gates nothing. The amplifier dominates there (174.4
-of 214.8 uVrms). The switch tree is counted in that figure as its
-on-resistance from the operating point (4.9 to 6.8 uVrms), because its
-switches carry no current and their channel noise in `.noise` is not 4kTR.
+The noise stretch row misses at ff_hot, where the amplifier dominates, and
+it is printed and gates nothing. The noise figure now counts the thermal
+noise of every res_xhigh_po body, which the kit's models leave silent
+(5.9 uVrms of the 215.6 at ff_hot, 3.0 of the 187.3 at tt). The switch
+tree is counted in it as its on-resistance from the operating point,
+because its switches carry no current and their channel noise in `.noise`
+is not 4kTR.
 
-### 2.2 Trim, ramps and the logic supply
+### 2.2 Trim, supply edges, ramps and the logic supply
 
 These are the project's own rows beside the specification's, from the same
 CI run. The code reaches the reference through its pins, driven to VDDL or
@@ -132,36 +137,60 @@ VSS through 1 kOhm with 5 ns edges.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF with VDDL at 0 V (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1950 | met |
-| VREF at code -64 (V) | at most 1.140 | 1.1304 | 1.1279 | 1.1263 | met |
+| VREF through 2.7 to 3.6 V supply edges of 1 us, both ways (mV) | at most 10 | 3.12 | 3.45 | 5.43 | met |
+| The same with 10 us edges (mV) | at most 10 | 1.59 | 1.76 | 1.91 | met |
+| VREF with VDDL at 0 V and every code pin at 1.98 V, less code 0 (mV) | within 0.5 | 0.000 | 0.000 | 0.000 | met |
+| Shifter output with VDDL at 0 V and its input at 1.98 V (uV) | within 100 mV | 0.36 | 0.49 | 0.53 | met |
+| VREF with VDDL at 0 V (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1949 | met |
+| VREF at code -64 (V) | at most 1.140 | 1.1304 | 1.1279 | 1.1262 | met |
 | VREF at code +63 (V) | at least 1.260 | 1.2684 | 1.2666 | 1.2626 | met |
-| Smallest and largest step (mV) | 0.3 to 1.2 | 1.077 to 1.096 | 1.077 to 1.101 | 1.061 to 1.085 | met |
-| Model against transistors, worst of 128 codes (mV) | at most 0.5 | 0.032 | 0.039 | 0.097 | met |
-| Trimmed at 27 C, worst distance from 1.200 V over -40 to 125 C (mV) | at most 6 | 2.18 | 3.24 | 2.52 | met |
-| The same, worst of 30 samples (mV) | at most 6 | 4.50 | | | met |
-| VREF moved by off-switch leakage (mV) | at most 0.3 | 0.027 | 0.030 | 0.088 | met |
-| Shifter output with VDDL at 0 V (uV) | within 100 mV | 0.014 | 0.011 | 0.23 | met |
-| Shifter output while VDD ramps, VDDL at 0 V (mV) | within 100 mV | 3.7 | 4.5 | 2.9 | met |
-| VREF overshoot after a 1 us, 10 us and 1 ms ramp (mV) | at most 60 | 0.13, 0.14, 0.23 | 0.13, 0.12, 0.36 | 0.11, 0.12, 0.30 | met |
-| Settling to 1 % after the ramp's end (us) | at most 50 | 14.4, 8.8, 0 | 13.1, 8.5, 0 | 17.3, 11.6, 0 | met |
+| Smallest and largest step (mV) | 0.3 to 1.2 | 1.064 to 1.109 | 1.064 to 1.119 | 1.061 to 1.103 | met |
+| Model against transistors, worst of 128 codes (mV) | at most 0.5 | 0.024 | 0.019 | 0.115 | met |
+| Trimmed at 27 C, worst distance from 1.200 V over -40 to 125 C (mV) | at most 6 | 2.18 | 3.30 | 2.52 | met |
+| The same, worst of 30 samples (mV) | at most 6 | 5.56 | | | met |
+| VREF moved by off-switch leakage (mV) | at most 0.3 | 0.027 | 0.030 | 0.134 | met |
+| Shifter output with VDDL at 0 V (uV) | within 100 mV | 0.009 | 0.062 | 0.015 | met |
+| Shifter output while VDD ramps, VDDL at 0 V (mV) | within 100 mV | 1.8 | 1.8 | 1.6 | met |
+| VREF overshoot after a 1 us, 10 us and 1 ms ramp (mV) | at most 60 | 0.14, 0.13, 0.16 | 0.15, 0.18, 0.37 | 0.08, 0.08, 0.08 | met |
+| Settling to 1 % after the ramp's end (us) | at most 50 | 14.2, 8.7, 0 | 11.4, 7.9, 0 | 17.2, 12.4, 0 | met |
+| Noise of a lone res_xhigh_po with its noise pair, against 4kT/R (%) | within 1 | -0.0004 | -0.0005 | -0.0003 | met |
+
+The rows below have no limit. They print VREF's source impedance and its
+behaviour through a code change while the reference runs, which the
+datasheet states (sections 4.2 and 6.2).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Source impedance at DC, code 0 (kOhm) | 69.6 | 70.8 | 70.8 |
+| Source impedance at DC, code -64 (kOhm) | 94.5 | 98.6 | 93.0 |
+| Source impedance at DC, code +63 (kOhm) | 42.2 | 40.4 | 46.3 |
+| Source impedance at 100 kHz, code 0 (kOhm) | 72.0 | 73.0 | 73.7 |
+| Largest excursion beyond the two codes' values through a code change (mV) | 2.84 | 2.33 | 4.27 |
+| Settling to 0.5 mV of the new value (us) | 5.21 | 5.62 | 5.08 |
 
 The trim search aims every die at 1.202034 V at 27 C, that is 1.200 V plus
 the offset of the model's nominal tt curve at 27 C from the midpoint of its
 extremes (`ankor/trim_target.json`, written by `make trim-target`). At tt
-the nominal curve spans 4.23 mV over temperature, so half of it (2.11 mV)
-and the chosen code's residue (0.07 mV) make the 2.18 mV of the row. Over
-the 30 samples the untrimmed VREF at 27 C spreads from 1.1882 to 1.2147 V,
-the codes chosen run from -11 to +13, and the trimmed error runs from 2.02
-to 4.50 mV (mean 2.93 mV).
+the nominal curve spans 4.29 mV over temperature, so half of it and the
+chosen code's residue make the 2.18 mV of the row. Over the 30 samples the
+trimmed error runs from 2.30 to 5.56 mV (mean 3.15 mV, sigma 0.86 mV). The
+worst sample keeps code +12 and reads 1.201753 V at 27 C, but its own
+curve spans 7.3 mV and falls to 1.194441 V at 125 C, a bow that one code
+at one temperature cannot correct. The samples are not the dice of the
+earlier runs, because the new cells take their own draws from the seeded
+sequence.
 
 The planted faults were caught in the same run. The start-up's wake device
-on NB fails row `startup` at every corner (150 us). One Q2 emitter strapped
-to the base ring fails row `model` at every corner (27.0 to 46.4 mV),
-because the transistors' VREF falls while the model keeps the design's 1
-to 8. The tree switch of code +20 wired to its neighbour's tap fails row
-`trim_step` at every corner (steps of -0.012 to 2.19 mV) and row
-`model_trim` (1.12 to 1.15 mV), because the model takes its tap ratios from
-the string's counts.
+on NB fails row `startup` at every corner (150 us, the run's length). One
+Q2 emitter strapped to the base ring fails row `model` at every corner
+(27.0 to 46.4 mV), because the transistors' VREF falls while the model
+keeps the design's 1 to 8. The tree switch of code +20 wired to its
+neighbour's tap fails row `trim_step` at every corner (steps of -0.008 to
+2.19 mV) and row `model_trim` (1.11 to 1.18 mV), because the model takes
+its tap ratios from the string's counts.
+
+The run took 30.5 minutes, while a model sweep ran beside it on two of the
+eight cores.
 
 ### 2.3 Drawn cells
 
@@ -192,16 +221,16 @@ The records below are kept in `doc/` with the run that made them.
 
 | Record | Target | Result |
 |---|---|---|
-| Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | 15 crossings, every row, the trim range and the 100 mV fold margin met; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.062 % |
-| 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | VREF sigma 6.76 mV (95 %: 6.26 to 7.35), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
+| Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | commit 4cc4853, before the cascode and the switch gate rail, not run again: 15 crossings, every row, the trim range and the 100 mV fold margin met; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.062 % |
+| 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | commit 1e0518e, VREF sigma 6.92 mV (95 %: 6.41 to 7.53), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
 | Model sweep at tt (`doc/model_sweep.rst`) | `make model-sweep` | 10,000 dice from 300 block samples against the transistors' record |
 | Trim target (`ankor/trim_target.json`) | `make trim-target` | 1.202034 V from the model's tt curve |
-| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against temperature, mismatch histogram, PSRR, loop gain, start-up, noise density, VREF against code, trimmed samples, supply ramps |
+| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from commit 2bad7eb, before the cascode and the switch gate rail |
 
 Two aims of the design are not met. The slowest start-up with a 3-sigma
-offset takes 31.3 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
-the start-up now stops lifting the follower gate once the core conducts;
-the row allows 50 us. The noise stretch row misses at ff_hot. Both are
+offset takes 30.5 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
+the start-up stops lifting the follower gate once the core conducts. The
+row allows 50 us. The noise stretch row misses at ff_hot. Both are
 described in the design failures (sections 1.4 and 1.6).
 
 ## 3. Use
