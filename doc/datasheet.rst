@@ -368,17 +368,16 @@ covers.
      - extracted
    * - 3 sigma of mismatch at tt, model
      - 36
-     - 19.1 from 10,000 dice (``make model-sweep``)
+     - 20.0 from 10,000 dice (``make model-sweep``)
      - model
    * - Corner shift, largest
      - 20
      - 5.0 (ff_hot)
      - extracted
 
-The 300-sample record (``mismatch.rst``) and the model sweep
-(``model_sweep.rst``) are runs of commit b299f75, which holds the cells and
-benches of a7d1caa. The same records on earlier commits with the same cells
-(4cc4853 and 2bad7eb) gave the same figures.
+The 300-sample record (``mismatch.rst``) is a run of commit 1e0518e, and
+the model sweep (``model_sweep.rst``) a run of commit 474c8a6, which holds
+the same cells and benches.
 
 The error model decomposes the mismatch part. Each block (the amplifier
 with its bias and follower, the PNP pair, the core resistors, the Rp pair
@@ -399,50 +398,52 @@ table is from ``model_sweep.rst``, with 300 block samples.
      - -11.45 mV/mV
      - 6.32
    * - Q1 against the Q2 units, delta-VBE
-     - 0.068 mV
-     - 10.91 mV/mV
-     - 0.75
+     - 0.070 mV
+     - 10.90 mV/mV
+     - 0.77
    * - R3
-     - 0.188 %
+     - 0.193 %
      - -5.41 mV/%
-     - 1.02
+     - 1.04
    * - R2
-     - 0.058 %
-     - 8.57 mV/%
-     - 0.49
+     - 0.060 %
+     - 8.56 mV/%
+     - 0.51
    * - R1
-     - 0.059 %
-     - -3.07 mV/%
+     - 0.058 %
+     - -3.06 mV/%
      - 0.18
    * - Rp from A against Rp from B
-     - 0.073 %
+     - 0.079 %
      - 0.20 mV/%
      - 0.02
    * - String tap ratio at code 0
      - 0.0072 %
-     - 12.0 mV/%
+     - 11.9 mV/%
      - 0.09
    * - All, in power
      -
      -
-     - 6.46
+     - 6.47
    * - 10,000 dice solved in full
      -
      -
-     - 6.36
+     - 6.66
    * - Transistors, 300 samples (``make mismatch``)
      -
      -
-     - 6.76
+     - 6.92
 
 The amplifier's offset dominates, because the loop multiplies it by about
-11.5 on its way to VREF. The model's sigma lies 6 % below the transistors'
-record, inside that record's 95 % interval of 6.26 to 7.35 mV. The block
+11.5 on its way to VREF. The model's sigma lies 4 % below the transistors'
+record, inside that record's 95 % interval of 6.41 to 7.53 mV. The block
 run reads the offset sigma as 0.552 mV, against 0.589 mV in the whole
 reference (``mismatch.rst``), and scaled to 0.589 mV the offset term alone
-would be 6.74 mV. Drawing 10,000 dice through the full model gives the
+would be 6.75 mV. Drawing 10,000 dice through the full model gives the
 distribution of the figure below, beside the 300 transistor samples. The
-figure was drawn by ``python3 records/datasheet.py`` from those two records.
+figure was drawn by ``python3 records/datasheet.py`` from the two records
+of commit b299f75, before the cascode and the switch gate rail, whose
+sigmas were 6.36 and 6.76 mV.
 
 .. image:: mismatch_histogram.png
 
@@ -506,7 +507,7 @@ makes it.
 
 The model holds the PNP's VBE(I, T) from a run at the same corner, because
 the kit's resistor corner also moves the PNP's saturation current. Solved
-at ff_hot with the PNP law of tt instead, it misses by 6.34 mV
+at ff_hot with the PNP law of tt instead, it misses by 6.38 mV
 (``model_sweep.rst``), more than the 3 mV that the row allows.
 
 6. Trim
@@ -839,6 +840,69 @@ shows the nominal curves and the 30 samples, drawn by
 
 .. image:: trimmed_samples.png
 
+Thirty samples at tt say little about the tails or the other corners, so
+the error model takes 10,000 dice through the same search at each corner
+(``make model-sweep``, ``model_sweep.rst``, run of commit 474c8a6 in 105
+minutes). Its block mismatch comes from 300 samples at that corner, each
+read at -40, 27 and 125 C, so every die carries its own drift with
+temperature. The table gives the trimmed error of the model's dice beside
+the transistors' figures from the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Trimmed error (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model, mean of 10,000 dice
+     - 2.99
+     - 3.21
+     - 2.87
+   * - Model, sigma
+     - 0.74
+     - 0.91
+     - 0.61
+   * - Model, mean + 3 sigma
+     - 5.22
+     - 5.94
+     - 4.71
+   * - Model, worst of 10,000
+     - 7.48
+     - 7.81
+     - 6.95
+   * - Model, dice over 6 mV
+     - 0.51 %
+     - 1.26 %
+     - 0.16 %
+   * - Model, nominal die
+     - 2.16
+     - 3.18
+     - 2.53
+   * - Transistors, nominal (bench trim)
+     - 2.18
+     - 3.30
+     - 2.52
+   * - Transistors, 30 samples, mean and sigma
+     - 3.15, 0.86
+     -
+     -
+
+For the same kind of die the model and the transistors agree closely. On
+the nominal die the model reads 0.02 mV less than the transistors at tt,
+0.12 mV less at ss_cold and 0.01 mV more at ff_hot, with the same code
+at every corner. At tt the model's dice have a mean 0.16 mV and a sigma
+0.12 mV below the 30 transistor samples, whose sigma lies between 0.69
+and 1.16 mV (95 %). The distribution has a long upper tail, so mean plus
+3 sigma understates it. About 1 % of the model's dice at ss_cold, and
+0.5 % at tt, end more than 6 mV from 1.200 V. The largest terms of a
+die's own drift are the delta-VBE of Q1 against Q2, the amplifier's offset
+and R3, whose changes from 27 C to 125 C have sigmas of 1.30, 0.45 and
+0.34 mV at tt, and one code set at 27 C cannot remove them. The fraction
+over 6 mV was counted from the dice that the same record saved
+(``build/model_sweep/CORNER/trimmed_error_mv.npy``).
+
 7. Temperature behaviour
 ========================
 
@@ -1119,11 +1183,13 @@ the switch gate rail, and have not been run again on them.
      - ``make mismatch``
      - commit 1e0518e, VREF sigma 6.923 mV (95 %: 6.410 to 7.526), offset
        sigma 0.589 mV (95 %: 0.545 to 0.640), 5.6 minutes on eight cores
-   * - Model sweep at tt (``model_sweep.rst``)
+   * - Model sweep over corners (``model_sweep.rst``)
      - ``make model-sweep``
-     - commit b299f75, 10,000 dice from 300 block samples, VREF sigma
-       6.358 mV (95 %: 6.271 to 6.447); with the PNP law of tt, ff_hot
-       misses by 6.34 mV
+     - commit 474c8a6, 105 minutes, 10,000 dice at each corner from 300
+       block samples there, each trimmed as bench trim trims: trimmed
+       error mean + 3 sigma 5.22, 5.94 and 4.71 mV; untrimmed VREF sigma
+       6.657 mV at tt (95 %: 6.566 to 6.750); with the PNP law of tt,
+       ff_hot misses by 6.38 mV
    * - Trim target (``ankor/trim_target.json``)
      - ``make trim-target``
      - 1.202034 V, written at commit 5665de3 with local changes

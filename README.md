@@ -223,7 +223,7 @@ The records below are kept in `doc/` with the run that made them.
 |---|---|---|
 | Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | commit 4cc4853, before the cascode and the switch gate rail, not run again: 15 crossings, every row, the trim range and the 100 mV fold margin met; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.062 % |
 | 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | commit 1e0518e, VREF sigma 6.92 mV (95 %: 6.41 to 7.53), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
-| Model sweep at tt (`doc/model_sweep.rst`) | `make model-sweep` | 10,000 dice from 300 block samples against the transistors' record |
+| Model sweep over corners (`doc/model_sweep.rst`) | `make model-sweep` | commit 474c8a6, 105 minutes: 10,000 dice at each corner from 300 block samples there, trimmed as bench trim trims; trimmed error mean + 3 sigma 5.22, 5.94 and 4.71 mV at tt, ss_cold and ff_hot, worst 7.48, 7.81 and 6.95 mV; untrimmed sigma 6.66 mV at tt against 6.92 mV from the transistors |
 | Trim target (`ankor/trim_target.json`) | `make trim-target` | 1.202034 V from the model's tt curve |
 | Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from commit 2bad7eb, before the cascode and the switch gate rail |
 
@@ -231,7 +231,12 @@ Two aims of the design are not met. The slowest start-up with a 3-sigma
 offset takes 30.5 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
 the start-up stops lifting the follower gate once the core conducts. The
 row allows 50 us. The noise stretch row misses at ff_hot. Both are
-described in the design failures (sections 1.4 and 1.6).
+described in the design failures (sections 1.4 and 1.6). The model's sweep
+also shows that the trimmed row holds at mean plus 3 sigma at every corner
+but not for every die: 1.26 % of its dice at ss_cold and 0.51 % at tt end
+more than 6 mV from 1.200 V, through each die's own drift with
+temperature, which one code at 27 C cannot correct (datasheet, section
+6.4).
 
 ## 3. Use
 
