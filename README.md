@@ -249,7 +249,7 @@ The commands below serve the project.
 | `make test` | runs the pytest cases, draws the layout, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the short benches at the crossings of the ranges and writes `doc/crossings.rst` |
 | `make mismatch` | runs 300 mismatch samples at tt and writes `doc/mismatch.rst` |
-| `make model-sweep` | runs the model bench at every corner and 300 block samples at tt, draws 10,000 dice through the model and writes `doc/model_sweep.rst` |
+| `make model-sweep` | runs bench trim at every corner and on its 30 samples, then the model bench with 300 block samples at every corner, takes 10,000 dice at each corner through the same trim search on the model and writes `doc/model_sweep.rst` (about 105 minutes) |
 | `make datasheet` | reruns the two records above and the top benches, and draws the datasheet's curves into `doc/` |
 | `make trim-target` | runs the model bench at tt and writes the trim target into `ankor/trim_target.json` |
 | `make trim-plots` | draws VREF against code, the trimmed samples and the supply ramps into `doc/` from the last `signoff run` of `signoff/ankor.toml` |
