@@ -10,23 +10,22 @@
 * current returns into VBG, so VN follows the core up from zero and the
 * follower always has drain room. The diode holds VN at about 70 kOhm,
 * stiff enough against the cascode's gate-drain charge on a supply edge
-* with no reservoir, and VN is up within about a microsecond of PB.
+* with no reservoir.
 xsource1 nsource PB VDD     VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9  ps=9    $ two PB units in series, IB/2
 xsource2 VN      PB nsource VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9  ps=9
 xdiode   VN      VN VBG     VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
 * VH, switch gate high level
-* A native follower, about 0.35 V below VN, with an IB/2 sink. The
-* shifters' output stages run from VH, so the tree's switch gates hold
-* still while VDD moves.
+* A native follower, about 0.35 V below VN, with an IB/2 sink below the
+* gate filter. The shifters' output stages run from VH, so the tree's
+* switch gates hold still while VDD moves.
 xhigh    VDD  VNF VH  VSS sky130_fd_pr__nfet_05v0_nvt  w=20 l=2  ad=10 as=10 pd=41 ps=41
 
 * Follower gate filter
-* A code change charges up to 1 pF of switch gates from VH, which dipped
-* by 0.38 V and took VN down by 0.1 V through the follower's gate. Through
-* the diode that moved VBG by 23 mV, and the loop took 5 us to settle it.
-* 190 kOhm and 1.8 pF hold the follower's gate instead, with a 0.35 us
-* time constant.
+* A code change charges up to 1 pF of switch gates from VH. With the
+* follower's gate on VN, VH dipped by 0.38 V and took VN down by 0.1 V
+* through the gate, and VN reaches VBG through the diode. 190 kOhm and
+* 1.8 pF between VN and the gate hold VN's dip to about 16 mV.
 xfilter1 VN   fil1 VSS sky130_fd_pr__res_high_po_0p35 l=50
 xfilter2 fil1 fil2 VSS sky130_fd_pr__res_high_po_0p35 l=50
 xfilter3 fil2 fil3 VSS sky130_fd_pr__res_high_po_0p35 l=50
