@@ -118,7 +118,9 @@ The code is two's complement and selects tap T(code + 64). It runs from
 -64 (TRIM6 high, the others low) to +63 (TRIM6 low, the others high).
 Code 0, with every pin low, selects the untrimmed tap T64, and each step
 up raises VREF by about 1.09 mV. With VDDL at 0 V every shifter output is
-low whatever the pins, so code 0 is selected. The code pins have no pull
+low whatever the pins, so code 0 is selected. Each pin drives only the
+gates of an inverter on VDDL, so a pin held at up to 1.98 V while VDDL is
+absent sets no bit (row ``pins_no_vddl``). The code pins have no pull
 device and must be driven while VDDL is up.
 
 3. Operating conditions
