@@ -651,10 +651,12 @@ corner's process, supply and resistor corner (section 6.3).
 
 Code -64 lies below 1.140 V and code +63 above 1.260 V at every corner, so
 a die anywhere in the untrimmed window of 1.144 to 1.256 V can reach the
-target. At the 15 crossings of the ranges (``crossings.rst``, schematic)
-the steps lie between 1.039 and 1.101 mV, code -64 gives at most 1.128 V
-and code +63 at least 1.262 V. The crossings were run before the switch gate
-rail was added, and have not been run again. The tree's series resistance
+target. At the 15 crossings of the ranges (``crossings.rst``, schematic,
+commit f6d873c) the steps lie between 1.017 and 1.185 mV, code -64 gives at
+most 1.128 V and code +63 at least 1.262 V, and a 1 us supply edge moves
+VREF by at most 3.4 mV. The widest step band (ff, 3.6 V, 125 C, high
+resistors and capacitors) is the sweep's reading 4 us after each change,
+which is still settling there. The tree's series resistance
 from VREF to T64 is 23.4 kOhm at tt, 19.9 kOhm at ss_cold and 28.9 kOhm
 at ff_hot with its gates at VH, 2.04, 2.05 and 2.02 V (tree_dc,
 shifter_dc). The shifter in its default state draws 0.007 nA from VDD at
@@ -1022,11 +1024,12 @@ the table gives it from the CI run.
      - 169
 
 At the fastest crossing of the ranges (ss, 2.7 V, -40 C, low resistors
-and capacitors) the unity-gain frequency reaches 131.8 kHz with 80.3
-degrees of margin. The least margin of the 15 crossings is 80.2 degrees
+and capacitors) the unity-gain frequency reaches 130.3 kHz with 80.0
+degrees of margin. The least margin of the 15 crossings is 79.7 degrees
 (ff, 3.6 V, 125 C, low resistors and capacitors, the bias resistor's
-coefficient restored), and the least fold margin 134.5 mV (schematic,
-``crossings.rst``, run before the cascode and the switch gate rail). The
+coefficient restored), and the least fold margin 134.5 mV (ff, 3.6 V,
+-40 C, high resistors and capacitors; schematic, ``crossings.rst``,
+commit f6d873c). The
 figure is from the top_loop runs of ``python3 records/datasheet.py`` on
 commit 2bad7eb.
 
@@ -1165,9 +1168,9 @@ dummies at each end. Pictures are in ``amp_layout.png``,
 ===========
 
 The runs that are too long for CI are kept as records, each naming its run.
-The scripts that make them are in ``records/``. The crossings, the
-datasheet curves and the slowest start-up were made before the cascode and
-the switch gate rail, and have not been run again on them.
+The scripts that make them are in ``records/``. The datasheet curves and
+the slowest start-up were made before the cascode and the switch gate
+rail, and have not been run again on them.
 
 .. list-table::
    :header-rows: 1
@@ -1178,9 +1181,10 @@ the switch gate rail, and have not been run again on them.
      - Result
    * - Crossings of the ranges (``crossings.rst``)
      - ``make crossings``
-     - commit 4cc4853, schematic, 15 crossings with no miss; fold margin
-       at least 134.5 mV, start-up overshoot at most 0.062 %, settling at
-       most 30.7 us, steps 1.039 to 1.101 mV
+     - commit f6d873c, schematic, 15 crossings with no miss, 12 minutes;
+       fold margin at least 134.5 mV, start-up overshoot at most 0.25 %,
+       settling at most 29.9 us, steps 1.017 to 1.185 mV, 1 us line step
+       at most 3.4 mV
    * - 300 mismatch samples at tt (``mismatch.rst``)
      - ``make mismatch``
      - commit 1e0518e, VREF sigma 6.923 mV (95 %: 6.410 to 7.526), offset

@@ -22,8 +22,8 @@ from record import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/crossings"
-CELLS = ["bias", "startup", "amp", "follower", "pnp_array", "rnet", "string", "tree", "shifter"]
-BENCHES = ["top_tran", "top_loop", "top_psrr", "top_codes", "amp_gain", "pnp_dvbe", "rnet_ratio"]
+CELLS = ["bias", "startup", "amp", "follower", "rail", "pnp_array", "rnet", "string", "tree", "shifter"]
+BENCHES = ["top_tran", "top_loop", "top_psrr", "top_line", "top_codes", "amp_gain", "pnp_dvbe", "rnet_ratio"]
 POSTS = {"top_codes": "python3 -m ankor.post codes top_codes.raw"}
 
 # res_xhigh_po body, the kit's model at its nominal sheet resistance
@@ -63,6 +63,7 @@ FIGURES = [
     ("top_loop.ugf_hz", "UGF (kHz)", ""),
     ("top_loop.fold_margin_mv", "Fold margin (mV)", "fold"),
     ("top_psrr.psrr_dc_db", "PSRR DC (dB)", "ankor.limits:psrr_dc"),
+    ("top_line.line_step_mv", "1 us line step (mV)", "ankor:line_step"),
     ("top_codes.trim_low_v", "Code -64 (V)", "ankor:trim_low"),
     ("top_codes.trim_high_v", "Code +63 (V)", "ankor:trim_high"),
     ("top_codes.trim_step_mv", "Step (mV)", "ankor:trim_step"),
