@@ -911,8 +911,8 @@ over 6 mV was counted from the dice that the same record saved
 ========================
 
 VREF follows a shallow bow over temperature, with its top at 35 to 40 C.
-Over -40 to 125 C top_tc spans 4.25 mV at tt (1.195753 to 1.200006 V),
-4.80 mV at ss_cold and 4.35 mV at ff_hot. The figure shows the
+Over -40 to 125 C top_tc spans 4.30 mV at tt (1.195704 to 1.200006 V),
+4.85 mV at ss_cold and 4.35 mV at ff_hot (CI run). The figure shows the
 transistors' top_tc sweep at each corner and the model's curve from the
 same corner's block runs, from the runs of ``python3 records/datasheet.py``
 on commit 2bad7eb.
