@@ -443,9 +443,8 @@ run reads the offset sigma as 0.552 mV, against 0.589 mV in the whole
 reference (``mismatch.rst``), and scaled to 0.589 mV the offset term alone
 would be 6.75 mV. Drawing 10,000 dice through the full model gives the
 distribution of the figure below, beside the 300 transistor samples. The
-figure was drawn by ``python3 records/datasheet.py`` from the two records
-of commit b299f75, before the cascode and the switch gate rail, whose
-sigmas were 6.36 and 6.76 mV.
+figure was drawn by ``python3 records/datasheet.py`` on commit 5509ad3
+from those two records.
 
 .. image:: mismatch_histogram.png
 
@@ -915,7 +914,7 @@ Over -40 to 125 C top_tc spans 4.30 mV at tt (1.195704 to 1.200006 V),
 4.85 mV at ss_cold and 4.35 mV at ff_hot (CI run). The figure shows the
 transistors' top_tc sweep at each corner and the model's curve from the
 same corner's block runs, from the runs of ``python3 records/datasheet.py``
-on commit 2bad7eb.
+on commit 5509ad3.
 
 .. image:: vref_temperature.png
 
@@ -931,7 +930,7 @@ includes.
 .. image:: startup.png
 
 The figure above is from the top_tran runs of ``python3 records/datasheet.py``
-on commit 2bad7eb, before the cascode and the switch gate rail.
+on commit 5509ad3.
 Supply ramps from 1 us to 1 ms leave VREF clean at every corner. The table
 gives the overshoot over the final value and the settling to 1 % after
 the ramp's end (top_ramp). A settling time of 0 means that VREF was
@@ -1031,7 +1030,7 @@ coefficient restored), and the least fold margin 134.5 mV (ff, 3.6 V,
 -40 C, high resistors and capacitors; schematic, ``crossings.rst``,
 commit f6d873c). The
 figure is from the top_loop runs of ``python3 records/datasheet.py`` on
-commit 2bad7eb.
+commit 5509ad3.
 
 .. image:: loop_gain.png
 
@@ -1042,8 +1041,8 @@ PSRR is the ratio of a supply ripple to the ripple at VREF, through 1 Ohm
 of supply resistance. It is 81.7 dB at DC and 45.9 dB at 100 kHz at tt,
 where it was 31.0 dB before the follower's drain was cascoded and the
 switch gates were moved to VH. The figure is from the top_psrr runs of
-``python3 records/datasheet.py`` on commit 2bad7eb, before that change,
-and shows the old 100 kHz figure.
+``python3 records/datasheet.py`` on commit 5509ad3. It is lowest near
+100 kHz, at ss_cold (36.6 dB).
 
 .. image:: psrr.png
 
@@ -1100,7 +1099,7 @@ at tt, which moves the total from 187.31 to 187.34 uVrms.
 At ff_hot the total is 215.6 uVrms, of which the amplifier gives 175.1,
 the tree 7.9 (28.7 kOhm) and the counted res_xhigh_po bodies 5.8. The
 figure shows the densities at tt from the top_noise run of
-``python3 records/datasheet.py`` on commit 2bad7eb, the model's dashed.
+``python3 records/datasheet.py`` on commit 5509ad3, the model's dashed.
 
 .. image:: noise_density.png
 
@@ -1168,9 +1167,9 @@ dummies at each end. Pictures are in ``amp_layout.png``,
 ===========
 
 The runs that are too long for CI are kept as records, each naming its run.
-The scripts that make them are in ``records/``. The datasheet curves and
-the slowest start-up were made before the cascode and the switch gate
-rail, and have not been run again on them.
+The scripts that make them are in ``records/``. The slowest start-up was
+drawn before the cascode and the switch gate rail, and has not been drawn
+again.
 
 .. list-table::
    :header-rows: 1
@@ -1201,9 +1200,9 @@ rail, and have not been run again on them.
      - 1.202034 V, written at commit 5665de3 with local changes
    * - Datasheet curves of sections 5, 7, 8 and 9
      - ``make datasheet``
-     - commit 2bad7eb, extracted, sections 7 to 9 (top_tc, top_psrr,
-       top_loop, top_tran, top_noise and bench model at each corner);
-       the histogram of section 5 from the two records above
+     - commit 5509ad3, extracted, 26 minutes, sections 7 to 9 (top_tc,
+       top_psrr, top_loop, top_tran, top_noise and bench model at each
+       corner); the histogram of section 5 from the two records above
    * - Trim and ramp curves (``trim_codes.png``, ``trimmed_samples.png``,
        ``ramp.png``)
      - ``make trim-plots``

@@ -225,7 +225,7 @@ The records below are kept in `doc/` with the run that made them.
 | 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | commit 1e0518e, VREF sigma 6.92 mV (95 %: 6.41 to 7.53), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
 | Model sweep over corners (`doc/model_sweep.rst`) | `make model-sweep` | commit 474c8a6, 105 minutes: 10,000 dice at each corner from 300 block samples there, trimmed as bench trim trims; trimmed error mean + 3 sigma 5.22, 5.94 and 4.71 mV at tt, ss_cold and ff_hot, worst 7.48, 7.81 and 6.95 mV; untrimmed sigma 6.66 mV at tt against 6.92 mV from the transistors |
 | Trim target (`ankor/trim_target.json`) | `make trim-target` | 1.202034 V from the model's tt curve |
-| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from commit 2bad7eb, before the cascode and the switch gate rail |
+| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from `python3 records/datasheet.py` on commit 5509ad3 |
 
 Two aims of the design are not met. The slowest start-up with a 3-sigma
 offset takes 30.5 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
