@@ -653,9 +653,10 @@ a die anywhere in the untrimmed window of 1.144 to 1.256 V can reach the
 target. At the 15 crossings of the ranges (``crossings.rst``, schematic,
 commit f6d873c) the steps lie between 1.017 and 1.185 mV, code -64 gives at
 most 1.128 V and code +63 at least 1.262 V, and a 1 us supply edge moves
-VREF by at most 3.4 mV. The widest step band (ff, 3.6 V, 125 C, high
-resistors and capacitors) is the sweep's reading 4 us after each change,
-which is still settling there. The tree's series resistance
+VREF by at most 3.4 mV. The widest step band is at ff, 3.6 V, 125 C with
+high resistors and capacitors. The sweep reads each code 4 us after the
+change, and whether that band is settling or the taps themselves has not
+been checked. The tree's series resistance
 from VREF to T64 is 23.4 kOhm at tt, 19.9 kOhm at ss_cold and 28.9 kOhm
 at ff_hot with its gates at VH, 2.04, 2.05 and 2.02 V (tree_dc,
 shifter_dc). The shifter in its default state draws 0.007 nA from VDD at
