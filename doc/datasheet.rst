@@ -846,7 +846,7 @@ shows the nominal curves and the 30 samples, drawn by
 
 Thirty samples at tt say little about the tails or the other corners, so
 the error model takes 10,000 dice through the same search at each corner
-(``make model-sweep``, ``model_sweep.rst``, run of commit 474c8a6 in 105
+(``make model-sweep``, ``model_sweep.rst``, run of commit 474c8a6 in 110
 minutes). Its block mismatch comes from 300 samples at that corner, each
 read at -40, 27 and 125 C, so every die carries its own drift with
 temperature. The table gives the trimmed error of the model's dice beside
@@ -1191,7 +1191,7 @@ again.
        sigma 0.589 mV (95 %: 0.545 to 0.640), 5.6 minutes on eight cores
    * - Model sweep over corners (``model_sweep.rst``)
      - ``make model-sweep``
-     - commit 474c8a6, 105 minutes, 10,000 dice at each corner from 300
+     - commit 474c8a6, 110 minutes, 10,000 dice at each corner from 300
        block samples there, each trimmed as bench trim trims: trimmed
        error mean + 3 sigma 5.22, 5.94 and 4.71 mV; untrimmed VREF sigma
        6.657 mV at tt (95 %: 6.566 to 6.750); with the PNP law of tt,

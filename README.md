@@ -223,7 +223,7 @@ The records below are kept in `doc/` with the run that made them.
 |---|---|---|
 | Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | commit f6d873c: 15 crossings, every row, the trim range, the 1 us line step and the 100 mV fold margin met; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.25 %, line step at most 3.4 mV |
 | 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | commit 1e0518e, VREF sigma 6.92 mV (95 %: 6.41 to 7.53), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
-| Model sweep over corners (`doc/model_sweep.rst`) | `make model-sweep` | commit 474c8a6, 105 minutes: 10,000 dice at each corner from 300 block samples there, trimmed as bench trim trims; trimmed error mean + 3 sigma 5.22, 5.94 and 4.71 mV at tt, ss_cold and ff_hot, worst 7.48, 7.81 and 6.95 mV; untrimmed sigma 6.66 mV at tt against 6.92 mV from the transistors |
+| Model sweep over corners (`doc/model_sweep.rst`) | `make model-sweep` | commit 474c8a6, 110 minutes: 10,000 dice at each corner from 300 block samples there, trimmed as bench trim trims; trimmed error mean + 3 sigma 5.22, 5.94 and 4.71 mV at tt, ss_cold and ff_hot, worst 7.48, 7.81 and 6.95 mV; untrimmed sigma 6.66 mV at tt against 6.92 mV from the transistors |
 | Trim target (`ankor/trim_target.json`) | `make trim-target` | 1.202034 V from the model's tt curve |
 | Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from `python3 records/datasheet.py` on commit 5509ad3 |
 
