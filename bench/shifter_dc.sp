@@ -66,11 +66,11 @@ meas tran logic_high avg i(vlogic) from=38u to=40u
 meas tran out_back_v find v(out) at=50u
 meas tran out_dropped_v find v(out) at=80u
 meas tran outb_dropped_v find v(outb) at=80u
+meas tran supply_dropped avg i(vmeter) from=78u to=80u
 
 * Input driven high with VDDL at 0 V
 meas tran out_pin_nologic_v max v(out) from=70u to=90u
 meas tran outb_pin_nologic_v find v(outb) at=90u
-meas tran supply_dropped avg i(vmeter) from=78u to=80u
 
 * Delays from the input's mid-swing to the output's, whose high level is VH
 meas tran vh_v find v(vh) at=30u

@@ -65,7 +65,7 @@ let vbg_up_mv = 1000 * vecmax(window_up * abs(v(xtop.xloop.vbg) - vbg_high))
 let vbg_down_mv = 1000 * vecmax(window_down * abs(v(xtop.xloop.vbg) - vbg_end))
 
 * A reference that never started, or a failed measure, prints nothing
-if (vref_low > 1.144) & (vref_low < 1.256) & (vref_end > 1.144) & (vref_end < 1.256) & (vref_high > 1.144) & (vref_high < 1.256)
+if (vref_low > 1.144) & (vref_low < 1.256) & (vref_end > 1.144) & (vref_end < 1.256) & (vref_high > 1.144) & (vref_high < 1.256) & (vbg_high > 0) & (vbg_end > 0)
   print line_step_mv line_up_mv line_down_mv vbg_up_mv vbg_down_mv
 else
   echo "top_line: no settled reference, so no figures"
