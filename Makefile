@@ -3,13 +3,13 @@
 # -----------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := top_tran top_tc top_mc top_psrr top_loop top_noise top_start top_codes
+BENCHES := top_tran top_tc top_mc top_psrr top_loop top_noise top_start top_codes model_iout top_icomp top_iiso
 CORNER  ?= tt
 CELLS   := amp pnp_array rnet
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep trim-target trim-plots test pytest signoff clean
+.PHONY: all characterise gmid layout plots datasheet crossings mismatch model-sweep trim-target itrim-target trim-plots test pytest signoff clean
 
 all: characterise
 
@@ -38,6 +38,10 @@ model-sweep: layout
 # Trim target from the model's nominal tt curve, into ankor/trim_target.json
 trim-target: layout
 	$(PYTHON) records/trim_target.py
+
+# Current trim target from the model's nominal tt curve, into ankor/itrim_target.json
+itrim-target: layout
+	$(PYTHON) records/itrim_target.py
 
 # Trim, code and ramp curves from the last signoff run of ankor.toml
 trim-plots:

@@ -11,6 +11,13 @@ one resistor unit and the amplifier taken from block simulations:
     A - B = VOS                      amplifier offset at the loop's levels
     VBG  = A + (I1 + A/Rp) R1 = B + (I2 + B/Rp) R2
     VREF = VBG (Rbottom + (code + 64) Rfine) / Rstring
+
+The current output follows from the same solution, with R_F and R_X as
+counts of one resistor unit and the trim's weights as counts of its
+mirror units:
+
+    I_VI  = VBG / R_F + (VBG - A) / R_X
+    IBIAS = I_VI W(code) / N_MP x N_OUT / N_REF
 """
 import importlib.util
 import json
@@ -103,6 +110,67 @@ def design_of(root):
                   string_bottom_units=resistors.STRING_BOTTOM_UNITS,
                   string_top_units=resistors.STRING_TOP_UNITS, string_top_segments=1,
                   q1_units=emitters["EA"], q2_units=emitters["EB"])
+
+
+@dataclass(frozen=True)
+class CurrentDesign:
+    """Counts of the current output: resistor units, mirror units and code weights."""
+    rf_units: int
+    rx_units: int
+    unit_length: float
+    mp_units: int             # PMOS units of the V-to-I's output device
+    fixed_units: int          # PMOS units always into SUM
+    coarse_units: tuple       # PMOS units steered by ITRIM bits 3, 4 and 5
+    feed_units: int           # PMOS units into the fine divider
+    divider_units: int        # NMOS diode units of the fine divider
+    fine_units: tuple         # NMOS units steered by bits 0, 1 and 2, out of SUM while low
+    reference_units: int      # sink units on SUM
+    output_units: int         # sink units on each IBIAS pin
+
+    def weight(self, code):
+        """IBIAS over the V-to-I's current at one code."""
+        word = trim._code(code, trim.CURRENT_BITS) + (1 << (trim.CURRENT_BITS - 1))
+        bits = [(word >> bit) & 1 for bit in range(trim.CURRENT_BITS)]
+        coarse = sum(bit * units for bit, units in zip(bits[3:], self.coarse_units))
+        fine = sum((1 - bit) * units for bit, units in zip(bits[:3], self.fine_units))
+        into_sum = self.fixed_units + coarse - fine * self.feed_units / self.divider_units
+        return into_sum / self.mp_units * self.output_units / self.reference_units
+
+
+def _count(text, pattern):
+    return len(re.findall(pattern, text, re.IGNORECASE | re.MULTILINE))
+
+
+def current_design_of(root):
+    """Counts from the V-to-I's, the trim's and the sinks' schematics."""
+    root = Path(root)
+    vtoi = (root / "ip/vtoi.sp").read_text()
+    lengths = {float(value) for value in
+               re.findall(r"(?mi)^xr[fx]\d+\s.*res_high_po_0p35\s+l=([\d.]+)", vtoi)}
+    if len(lengths) != 1:
+        raise ModelError(f"R_F and R_X are not built from one unit length: {sorted(lengths)}")
+    itrim = (root / "ip/itrim.sp").read_text()
+    isink = (root / "ip/isink.sp").read_text()
+    unit = r"\s+\S+\s+PI\s+VDD\s+VDD\s+sky130_fd_pr__pfet_g5v0d10v5\s"
+    divider = r"\s+\S+\s+FINE\s+VSS\s+VSS\s+sky130_fd_pr__nfet_g5v0d10v5\s"
+    design = CurrentDesign(
+        rf_units=_count(vtoi, r"^xrf\d+\s.*res_high_po_0p35"),
+        rx_units=_count(vtoi, r"^xrx\d+\s.*res_high_po_0p35"),
+        unit_length=lengths.pop(),
+        mp_units=_count(itrim, r"^xmp\d+" + unit),
+        fixed_units=_count(itrim, r"^xfix\d+" + unit),
+        coarse_units=tuple(_count(itrim, rf"^xc{bit}[a-z]+" + unit) for bit in (3, 4, 5)),
+        feed_units=_count(itrim, r"^xfeed\d*" + unit),
+        divider_units=_count(itrim, r"^xfd\d+" + divider),
+        fine_units=tuple(_count(itrim, rf"^xf{bit}[a-z]+" + divider) for bit in (0, 1, 2)),
+        reference_units=_count(isink, r"^x\S+\s+SUM\s+\S+\s+\S+\s+VSS\s+sky130_fd_pr__nfet_g5v0d10v5\s"),
+        output_units=_count(isink, r"^x\S+\s+IBIAS0\s+\S+\s+\S+\s+VSS\s+sky130_fd_pr__nfet_g5v0d10v5\s"))
+    counts = [design.rf_units, design.rx_units, design.mp_units, design.fixed_units, *design.coarse_units,
+              design.feed_units, design.divider_units, *design.fine_units, design.reference_units,
+              design.output_units]
+    if not all(counts):
+        raise ModelError(f"a group of the current output has no units: {design}")
+    return design
 
 
 # -----------------------------------------------------------------------------
@@ -226,6 +294,16 @@ class Mismatch:
 
 
 @dataclass(frozen=True)
+class UnitLaw:
+    """The V-to-I's resistor unit against temperature."""
+    temperatures: np.ndarray
+    ohms: np.ndarray
+
+    def __call__(self, celsius):
+        return float(_at_temperature(self.temperatures, self.ohms, celsius, "the V-to-I resistor run"))
+
+
+@dataclass(frozen=True)
 class Parameters:
     corner: str
     temperature: float
@@ -234,6 +312,7 @@ class Parameters:
     amplifier: AmplifierLaw
     noise: NoiseLaw | None = None
     mismatch: Mismatch | None = None
+    current: UnitLaw | None = None
 
 
 def _section(data, key):
@@ -299,12 +378,21 @@ def parameters_from(data):
         mismatch = Mismatch(samples, str(_field(section, "source", "mismatch")), **sigmas,
                             temperatures=drift_temperatures, deviations=deviations)
 
+    current = None
+    if "current" in data:
+        section = _section(data, "current")
+        current_temperatures = _axis(_field(section, "temperatures", "current"), "current temperatures")
+        ohms = _table(_field(section, "unit_ohm", "current"), "current unit", (current_temperatures.size,))
+        if np.any(ohms <= 0):
+            raise ModelError("the V-to-I resistor unit is not positive")
+        current = UnitLaw(current_temperatures, ohms)
+
     return Parameters(corner=str(data.get("corner", "")),
                       temperature=float(_table(_field(data, "temperature", "top"), "temperature")),
                       pnp=PnpLaw(temperatures, log_currents, vbe),
                       resistor=ResistorLaw(resistor_temperatures, pieces),
                       amplifier=AmplifierLaw(amplifier_temperatures, offset, gain_db),
-                      noise=noise, mismatch=mismatch)
+                      noise=noise, mismatch=mismatch, current=current)
 
 
 def load(path):
@@ -455,6 +543,27 @@ def vref_codes(design, laws, celsius):
     """VREF at every code, lowest first."""
     point = solve(design, laws, celsius)
     return point.vbg * core_at(design, laws, celsius).string.ratios()
+
+
+def vtoi_current(design, current, laws, celsius, deviation=NOMINAL):
+    """The V-to-I's current from the core's VBG and A at one temperature."""
+    if laws.current is None:
+        raise ModelError("the parameters hold no V-to-I resistor run")
+    point = solve(design, laws, celsius, deviation)
+    unit = laws.current(celsius)
+    return point.vbg / (current.rf_units * unit) + (point.vbg - point.a) / (current.rx_units * unit)
+
+
+def ibias_codes(design, current, laws, celsius):
+    """IBIAS at every current code, lowest first."""
+    i_vi = vtoi_current(design, current, laws, celsius)
+    return np.array([i_vi * current.weight(code) for code in trim.codes(trim.CURRENT_BITS)])
+
+
+def ibias_curve(design, current, laws, temperatures, code=0, deviation=NOMINAL):
+    """IBIAS at one code against temperature."""
+    return np.array([vtoi_current(design, current, laws, celsius, deviation) * current.weight(code)
+                     for celsius in temperatures])
 
 
 def _balance_or_none(balance, log_i2):

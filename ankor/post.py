@@ -189,8 +189,30 @@ def code_sweep(path):
         raise measure.MeasureError(str(error)) from None
 
 
+def current_sweep(path):
+    """IBIAS0 at every current code from a transient that writes IBIAS0, v(itrim0) to v(itrim5) and the start-up node."""
+    plot = rawfile.last_plot(path)
+    starts = [values for name, values in plot.vectors.items() if name.endswith(".start)")]
+    if len(starts) != 1:
+        raise measure.MeasureError("the sweep holds no single start-up node")
+    if starts[0].real[-1] > STARTUP_OFF_V:
+        raise measure.MeasureError("the start-up is still on at the sweep's end")
+    currents = [values for name, values in plot.vectors.items() if name.endswith("vout0)")]
+    if len(currents) != 1:
+        raise measure.MeasureError("the sweep holds no single IBIAS0 current")
+    pins = [plot[f"v(itrim{bit})"].real for bit in range(trim.CURRENT_BITS)]
+    try:
+        return trim.from_waveforms(plot["time"].real, currents[0].real, pins)
+    except trim.TrimError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
 def codes(path):
-    measured = code_sweep(path)
+    code_figures(code_sweep(path))
+
+
+def code_figures(measured):
+    """Range and steps of a sweep of every code, as rows trim_low, trim_high and trim_step read them."""
     if measured.codes.size != trim.TAPS:
         raise measure.MeasureError(f"the sweep read {measured.codes.size} codes, not {trim.TAPS}")
     steps = measured.steps * 1e3

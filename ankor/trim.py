@@ -19,6 +19,9 @@ TAPS = 1 << BITS
 LOWEST = -(TAPS // 2)
 HIGHEST = TAPS // 2 - 1
 
+# Current trim code on ITRIM0..ITRIM5, two's complement as well
+CURRENT_BITS = 6
+
 
 class TrimError(ValueError):
     """The input cannot give a code or a figure."""
@@ -27,11 +30,19 @@ class TrimError(ValueError):
 # -----------------------------------------------------------------------------
 # Codes and pins
 # -----------------------------------------------------------------------------
-def _code(code):
+def limits(bits=BITS):
+    """Lowest and highest code of a two's complement word."""
+    if bits not in (CURRENT_BITS, BITS):
+        raise TrimError(f"a code has {CURRENT_BITS} or {BITS} bits, not {bits}")
+    return -(1 << (bits - 1)), (1 << (bits - 1)) - 1
+
+
+def _code(code, bits=BITS):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
         raise TrimError(f"a code must be a whole number, not {code!r}")
-    if not LOWEST <= code <= HIGHEST:
-        raise TrimError(f"code {code} lies outside {LOWEST} to {HIGHEST}")
+    lowest, highest = limits(bits)
+    if not lowest <= code <= highest:
+        raise TrimError(f"code {code} lies outside {lowest} to {highest}")
     return int(code)
 
 
@@ -39,14 +50,15 @@ def tap_of(code):
     return _code(code) - LOWEST
 
 
-def pin_levels(code):
-    """TRIM0..TRIM6 as 0 or 1, two's complement."""
-    word = _code(code) % TAPS
-    return [(word >> bit) & 1 for bit in range(BITS)]
+def pin_levels(code, bits=BITS):
+    """TRIM0..TRIM6 (or ITRIM0..ITRIM5) as 0 or 1, two's complement."""
+    word = _code(code, bits) % (1 << bits)
+    return [(word >> bit) & 1 for bit in range(bits)]
 
 
-def codes():
-    return list(range(LOWEST, HIGHEST + 1))
+def codes(bits=BITS):
+    lowest, highest = limits(bits)
+    return list(range(lowest, highest + 1))
 
 
 # -----------------------------------------------------------------------------
@@ -156,8 +168,8 @@ def read_sweep(path):
 def from_waveforms(time, vref, pins, read=1e-6, shortest=2e-6):
     """VREF of each code that the pins hold, averaged over the last `read` seconds of its span.
 
-    The code at each time point is decoded from the seven pin voltages
-    against half their highest level. A span shorter than `shortest`, as
+    The code at each time point is decoded from the pin voltages (seven
+    for VREF, six for the current) against half their highest level. A span shorter than `shortest`, as
     the pins pass through while their edges skew, is passed over.
     """
     try:
@@ -166,8 +178,10 @@ def from_waveforms(time, vref, pins, read=1e-6, shortest=2e-6):
         pins = np.asarray(pins, dtype=float)
     except (TypeError, ValueError):
         raise TrimError("a waveform holds something that is not a number") from None
-    if time.ndim != 1 or vref.shape != time.shape or pins.shape != (BITS, time.size) or time.size < 2:
-        raise TrimError(f"a sweep needs a time axis, VREF and {BITS} pins of equal length")
+    bits = pins.shape[0] if pins.ndim == 2 else 0
+    if time.ndim != 1 or vref.shape != time.shape or pins.shape != (bits, time.size) or time.size < 2 \
+            or bits not in (CURRENT_BITS, BITS):
+        raise TrimError(f"a sweep needs a time axis, VREF and {CURRENT_BITS} or {BITS} pins of equal length")
     if not all(np.all(np.isfinite(array)) for array in (time, vref, pins)) or np.any(np.diff(time) < 0):
         raise TrimError("a waveform holds a value that is not finite, or time runs back")
     if not 0 < read < shortest:
@@ -175,8 +189,8 @@ def from_waveforms(time, vref, pins, read=1e-6, shortest=2e-6):
     threshold = pins.max() / 2
     if threshold <= 0:
         raise TrimError("the code pins never rise")
-    words = ((pins > threshold).astype(int) * (1 << np.arange(BITS))[:, None]).sum(axis=0)
-    signed = np.where(words >= TAPS // 2, words - TAPS, words)
+    words = ((pins > threshold).astype(int) * (1 << np.arange(bits))[:, None]).sum(axis=0)
+    signed = np.where(words >= 1 << (bits - 1), words - (1 << bits), words)
 
     edges = np.flatnonzero(np.diff(signed)) + 1
     starts = np.concatenate(([0], edges))
@@ -215,20 +229,35 @@ def nearest_code(measured, target):
     return int(measured.codes[int(np.argmin(distance))])
 
 
-def predicted_code(untrimmed, target, step):
+def predicted_code(untrimmed, target, step, bits=BITS):
     """The code that a nominal step would need to move VREF from its untrimmed value to the target."""
     if not all(math.isfinite(value) for value in (untrimmed, target, step)) or step <= 0:
         raise TrimError("a prediction needs finite voltages and a positive step")
-    return int(min(HIGHEST, max(LOWEST, round((target - untrimmed) / step))))
+    lowest, highest = limits(bits)
+    return int(min(highest, max(lowest, round((target - untrimmed) / step))))
 
 
-def window(centre, half):
+def window(centre, half, bits=BITS):
     """Codes within half of the centre, inside the code range."""
-    centre = _code(centre)
-    return list(range(max(LOWEST, centre - half), min(HIGHEST, centre + half) + 1))
+    centre = _code(centre, bits)
+    lowest, highest = limits(bits)
+    return list(range(max(lowest, centre - half), min(highest, centre + half) + 1))
 
 
-def search(read, target, centre, half=4, rounds=4):
+def _settle(measured, codes, target, bits):
+    """The nearest code of one window, or None and the centre of the next window."""
+    if list(measured.codes) != codes:
+        raise TrimError(f"a window of codes {codes[0]} to {codes[-1]} read back other codes")
+    lowest, highest = limits(bits)
+    code = nearest_code(measured, target)
+    inside = (code != codes[0] or code == lowest) and (code != codes[-1] or code == highest)
+    if inside:
+        return code, None
+    step = (measured.volts[-1] - measured.volts[0]) / (codes[-1] - codes[0])
+    return None, predicted_code(measured.at(code) - step * code, target, step, bits)
+
+
+def search(read, target, centre, half=4, rounds=4, bits=BITS):
     """The code nearest the target, read a window of codes at a time.
 
     read(codes) returns the Sweep of those codes. VREF rises with the code,
@@ -237,17 +266,46 @@ def search(read, target, centre, half=4, rounds=4):
     where the window's own mean step predicts the target.
     """
     for _ in range(rounds):
-        codes = window(centre, half)
+        codes = window(centre, half, bits)
         measured = read(codes)
-        if list(measured.codes) != codes:
-            raise TrimError(f"a window of codes {codes[0]} to {codes[-1]} read back other codes")
-        code = nearest_code(measured, target)
-        inside = (code != codes[0] or code == LOWEST) and (code != codes[-1] or code == HIGHEST)
-        if inside:
+        code, centre = _settle(measured, codes, target, bits)
+        if code is not None:
             return code, measured
-        step = (measured.volts[-1] - measured.volts[0]) / (codes[-1] - codes[0])
-        centre = predicted_code(measured.at(code) - step * code, target, step)
     raise TrimError(f"the search did not settle on a code in {rounds} windows")
+
+
+@dataclass(frozen=True)
+class Search:
+    """One of two searches that share their runs."""
+    target: float
+    centre: int
+    half: int = 4
+    bits: int = BITS
+
+
+def search_pair(read, first, second, rounds=4):
+    """Two searches whose windows are read in the same runs.
+
+    read(codes_first, codes_second) returns the two Sweeps. Each search
+    moves its own window as search() does; one that has settled reads its
+    last window again until the other settles too.
+    """
+    searches = [first, second]
+    centres = [first.centre, second.centre]
+    found = [None, None]
+    for _ in range(rounds):
+        windows = [found[index][2] if found[index] else window(centres[index], item.half, item.bits)
+                   for index, item in enumerate(searches)]
+        measured = read(*windows)
+        for index, item in enumerate(searches):
+            if found[index]:
+                continue
+            code, centres[index] = _settle(measured[index], windows[index], item.target, item.bits)
+            if code is not None:
+                found[index] = (code, measured[index], windows[index])
+        if all(found):
+            return [(code, sweep_) for code, sweep_, _ in found]
+    raise TrimError(f"the searches did not both settle on a code in {rounds} windows")
 
 
 def target_from_curve(temperatures, volts, nominal=1.2, at=27.0):

@@ -3,12 +3,19 @@
 # model.py  model bench: block runs, error model, whole reference
 # -----------------------------------------------------------------------------
 """Usage: python3 bench/model.py [SAMPLES [WORKERS]]
+       python3 bench/model.py mismatch [SAMPLES [WORKERS]]
+       python3 bench/model.py current
 
-Run by signoff as the command of bench model, once a corner, in $SIGNOFF_DIR.
-It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
-their laws to model_parameters.json, solves the model, and compares its VREF
-with its own run of the whole reference. WORKERS block samples run at
-once (3 by default).
+Run by signoff as the command of benches model and model_iout, once a
+corner, in $SIGNOFF_DIR. It simulates the blocks through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, writes their laws to model_parameters.json, solves the
+model, and compares its VREF with its own run of the whole reference.
+WORKERS block samples run at once (3 by default). With `mismatch`, it
+stops after the block samples and the model's budget, before the whole
+reference. With `current`, it runs
+the laws that the core's levels need and the V-to-I's resistor unit, and
+compares the model's IBIAS0 at every current code with a run of the whole
+reference.
 """
 import json
 import re
@@ -21,8 +28,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import model, trim  # noqa: E402
-from runner import BenchError, Runner, code_sweep, string_instance, top_cells  # noqa: E402
+from ankor import model, post, trim  # noqa: E402
+from runner import BenchError, Runner, code_sweep, current_sweep, string_instance, top_cells  # noqa: E402
 
 # Box-method grid of top_tc, and the amplifier's coarser one
 GRID = np.arange(-40.0, 125.1, 5.0)
@@ -81,6 +88,14 @@ def resistor_law(runner, lengths):
     law = {"temperatures": temperatures.tolist()}
     law.update({name: values[:, index].tolist() for index, name in enumerate(model.RESISTOR_PIECES)})
     return law
+
+
+def unit_law(runner, length):
+    runner.run("unit", runner.deck("unit", {"unit_length": length}))
+    grid = runner.table("unit_grid.txt", 2)
+    corner = runner.table("unit_corner.txt", 2)
+    temperatures, ohms = merge(grid[:, 1:], corner[:, 1:], runner.temperature)
+    return {"temperatures": temperatures.tolist(), "unit_ohm": ohms[:, 0].tolist()}
 
 
 def pwl(temperatures, values):
@@ -169,10 +184,48 @@ def whole_reference(runner):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
+def current_output(runner, design, data, celsius):
+    """Model against transistors for IBIAS0 at every current code."""
+    current = model.current_design_of(ROOT)
+    data["current"] = unit_law(runner, current.unit_length)
+    path = runner.folder / "model_parameters.json"
+    path.write_text(json.dumps(data, indent=1))
+    laws = model.load(path)
+    point = model.solve(design, laws, celsius)
+    i_vi = model.vtoi_current(design, current, laws, celsius)
+    predicted = model.ibias_codes(design, current, laws, celsius)
+    print(f"vbg_model = {point.vbg:.6f}")
+    print(f"a_model = {point.a:.6f}")
+    print(f"vtoi_model_ua = {i_vi * 1e6:.5f}")
+    print(f"vtoi_share_pct = {100 * (point.vbg - point.a) / (current.rx_units * laws.current(celsius)) / i_vi:.3f}")
+
+    measured = current_sweep(runner)
+    lowest, highest = trim.limits(trim.CURRENT_BITS)
+    if measured.codes.size != highest - lowest + 1:
+        raise BenchError(f"the current code sweep gave {measured.codes.size} codes, not {highest - lowest + 1}")
+    steps = 100 * measured.steps / measured.volts[:-1]
+    print(f"iout_low_ua = {measured.at(lowest) * 1e6:.5f}")
+    print(f"iout_zero_ua = {measured.at(0) * 1e6:.5f}")
+    print(f"iout_high_ua = {measured.at(highest) * 1e6:.5f}")
+    print(f"iout_step_pct = {steps.max():.4f}")
+    print(f"iout_step_pct = {steps.min():.4f}")
+    print(f"iout_step_max_code = {int(measured.codes[1 + int(steps.argmax())])}")
+    print(f"iout_step_min_code = {int(measured.codes[1 + int(steps.argmin())])}")
+    error = 100 * (predicted - measured.volts) / measured.volts
+    worst = int(np.argmax(np.abs(error)))
+    print(f"iout_zero_model_ua = {predicted[-lowest] * 1e6:.5f}")
+    print(f"iout_model_worst_code = {int(measured.codes[worst])}")
+    print(f"iout_model_err_pct = {abs(error[worst]):.4f}")
+
+
 def main(argv):
-    samples = int(argv[0]) if argv else SAMPLES
-    workers = int(argv[1]) if len(argv) > 1 else SAMPLE_WORKERS
-    if samples < 0 or workers < 1:
+    if argv[:1] == ["current"]:
+        return main_current()
+    blocks_only = argv[:1] == ["mismatch"]
+    counts = argv[1:] if blocks_only else argv
+    samples = int(counts[0]) if counts else SAMPLES
+    workers = int(counts[1]) if len(counts) > 1 else SAMPLE_WORKERS
+    if samples < 0 or workers < 1 or (blocks_only and not samples):
         raise BenchError(f"cannot run {samples} samples on {workers} workers")
     runner = Runner()
     design = model.design_of(ROOT)
@@ -228,6 +281,8 @@ def main(argv):
     for name in noise.density:
         print(f"noise_{name}_uvrms = {noise.rms(name) * 1e6:.3f}")
     print(f"noise_model_uvrms = {noise.rms() * 1e6:.3f}")
+    if blocks_only:
+        return
 
     # Whole reference, untrimmed and at every code
     vout = whole_reference(runner)
@@ -237,10 +292,26 @@ def main(argv):
     measured = code_sweep(runner)
     if measured.codes.size != trim.TAPS:
         raise BenchError(f"the code sweep gave {measured.codes.size} codes, not {trim.TAPS}")
+    post.code_figures(measured)
     distance = np.abs(codes - measured.volts)
     worst = int(measured.codes[int(np.argmax(distance))])
     print(f"trim_model_worst_code = {worst}")
     print(f"trim_model_err_mv = {distance.max() * 1e3:.4f}")
+
+
+def main_current():
+    runner = Runner()
+    design = model.design_of(ROOT)
+    celsius = runner.temperature
+    resistor = resistor_law(runner, model.lengths_of(ROOT))
+    pnp = pnp_law(runner)
+    data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
+            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
+    first = model.parameters_from(data)
+    levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(AMPLIFIER_GRID + [celsius]))}
+    beta, _, _ = model.feedback(design, first, levels[celsius])
+    data["amplifier"], _, _ = amplifier_law(runner, levels, beta)
+    current_output(runner, design, data, celsius)
 
 
 if __name__ == "__main__":

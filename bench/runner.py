@@ -102,6 +102,17 @@ def code_sweep(runner):
         raise BenchError(f"the code sweep: {error}") from None
 
 
+def current_sweep(runner):
+    """IBIAS0 of the whole reference at every current code, driven through its pins, as top_icodes runs it."""
+    text = (ROOT / "bench/top_icodes.sp").read_text().splitlines()[1:]
+    body = "\n".join(line for line in text if not line.lower().startswith(".include"))
+    runner.run("icodes", runner.deck("icodes", {}, top_cells(), body=body))
+    try:
+        return post.current_sweep(runner.folder / "top_icodes.raw")
+    except (rawfile.RawFileError, measure.MeasureError) as error:
+        raise BenchError(f"the current code sweep: {error}") from None
+
+
 def top_cells():
     """The top wiring of ip/ankor.sp; the cells come from the netlist."""
     text = (ROOT / "ip/ankor.sp").read_text()

@@ -3,6 +3,7 @@ top_code_step  VREF through trim code changes while the reference runs
 * top_code_step.sp  VREF excursion and settling after a code change
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
+.include code_pins.sp
 .include gate_load.sp
 
 * Code sequence, one code every hold from start
@@ -40,7 +41,10 @@ vlogic  logic  0 dc {vddl}
 rlogic  logic  vddl 10
 
 * Reference, code pins and load
-xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xtop  vdd 0 vref ibias0 ibias1 ibias2 ibias3 vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 ankor
+xicode vddl 0 itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 icode_pins code=0
+xclients ibias0 ibias1 ibias2 ibias3 0 clients supply={vdd}
 xbit0 trim0 0 code_bit n=0
 xbit1 trim1 0 code_bit n=1
 xbit2 trim2 0 code_bit n=2

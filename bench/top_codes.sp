@@ -3,6 +3,7 @@ top_codes  VREF at every trim code
 * top_codes.sp  VREF against the trim code, all 128 codes
 * -----------------------------------------------------------------------------
 .include ../ip/ankor.sp
+.include code_pins.sp
 .include gate_load.sp
 
 * Supply, 10 us ramp through 1 Ohm, and the logic supply
@@ -33,7 +34,10 @@ rbit4 bit4 trim4 1k
 rbit5 bit5 trim5 1k
 rbit6 bit6 trim6 1k
 
-xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xtop  vdd 0 vref ibias0 ibias1 ibias2 ibias3 vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 ankor
+xicode vddl 0 itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 icode_pins code=0
+xclients ibias0 ibias1 ibias2 ibias3 0 clients supply={vdd}
 xload vref 0 gate_load
 
 .control

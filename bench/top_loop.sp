@@ -9,15 +9,20 @@ top_loop  loop gain by Tian's method at the follower gate
 
 * Reference with the loop probe between the amplifier output and the
 * follower gate, wrapped so that the bench reaches its inner nets
-.subckt ankor_probed VDD VSS VREF VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-xloop  VDD VSS VREF OUT VG B B VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ankor_loop
+.subckt ankor_probed VDD VSS VREF IBIAS0 IBIAS1 IBIAS2 IBIAS3 VDDL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ITRIM5
+xloop  VDD VSS VREF OUT VG B B IBIAS0 IBIAS1 IBIAS2 IBIAS3 VDDL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ITRIM5 ankor_loop
 vprobe OUT VG dc 0 ac {1 - run}
 iprobe 0 OUT dc 0 ac {run}
 .ends ankor_probed
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
-xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor_probed
+xtop  vdd 0 vref ibias0 ibias1 ibias2 ibias3 vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 ankor_probed
+xicode vddl 0 itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 icode_pins code=0
+xclients ibias0 ibias1 ibias2 ibias3 0 clients supply={vdd}
 xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 

@@ -8,7 +8,10 @@ top_noise  output noise, 10 Hz to 100 kHz
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
-xtop  vdd 0 vref vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor
+xtop  vdd 0 vref ibias0 ibias1 ibias2 ibias3 vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 ankor
+xicode vddl 0 itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 icode_pins code=0
+xclients ibias0 ibias1 ibias2 ibias3 0 clients supply={vdd}
 xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 xload vref 0 gate_load
 
@@ -38,6 +41,8 @@ if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs6_1.msky130_fd_pr__nfet_05v0_nvt[gds]
   write top_noise_tree.raw tree_ohm
 
+  * KLU has no noise analysis, so the noise runs on the sparse solver
+  option sparse
   * bench/top_noise.py sets the silent resistors' noise pairs here
   noise v(vref) vsupply dec 20 10 100k 1
   setplot noise1

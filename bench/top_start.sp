@@ -13,7 +13,10 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
 * Reference with an input offset in series with the inverting input
-xtop  vdd 0 vref vg vg inn b vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6 ankor_loop
+xtop  vdd 0 vref vg vg inn b ibias0 ibias1 ibias2 ibias3 vddl trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 ankor_loop
+xicode vddl 0 itrim0 itrim1 itrim2 itrim3 itrim4 itrim5 icode_pins code=0
+xclients ibias0 ibias1 ibias2 ibias3 0 clients supply={vdd}
 xcode vddl 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 code_pins supply={vddl} code=0
 voffset b inn dc {vos}
 xload vref 0 gate_load

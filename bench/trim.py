@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# trim.py  trim search bench: code at 27 C, then the curve
+# trim.py  trim search bench: codes at 27 C, then the curves
 # -----------------------------------------------------------------------------
 """Usage: python3 bench/trim.py
 
 Run by signoff as the command of bench trim, once a corner and sample, in
 $SIGNOFF_DIR. A tester's trim at 27 C: the untrimmed VREF gives a first
 guess of the code, a window of codes around it is read through the pins,
-and the code nearest the trim target is kept. The trimmed reference is then
-powered up at each temperature from -40 to 125 C.
+and the code nearest the trim target is kept. The current code is searched
+the same way on IBIAS0 against its own target, its windows held in the
+same runs. The trimmed reference is then powered up at each temperature
+from -40 to 125 C, and VREF and all four output currents are read.
 """
 import json
 import sys
@@ -26,16 +28,25 @@ NOMINAL_V = 1.2
 STARTUP_OFF_V = 0.1
 
 # Search: a nominal step for the first guess, nine codes a window, each
-# held 5 us after a 60 us power-up at the window's first code
+# held 10 us after a 60 us power-up at the window's first code. The sinks'
+# gate line settles slower than VREF after a current code change.
 STEP_V = 1.09e-3
 HALF_WINDOW = 4
 POWER_UP_S = 60e-6
-HOLD_S = 5e-6
+HOLD_S = 10e-6
 EDGE_S = 5e-9
 
 # The window and the curve are runs of one sample, so at 27 C they must
 # agree within a fifth of a step. Two samples differ by about 10 mV.
 SAME_SAMPLE_V = 0.2e-3
+
+# Current search, a nominal step of 1/145 of the current
+NOMINAL_A = 1e-6
+CURRENT_STEP = 1 / 145
+SAME_SAMPLE_FRACTION = 0.1 * CURRENT_STEP
+
+# Curve: one power-up a temperature, read over its last 10 us
+CURVE_S = 55e-6
 
 
 def target():
@@ -49,59 +60,89 @@ def target():
     return value
 
 
-def pin_sources(codes, level):
-    """PWL sources on bit0 to bit6 that hold each code in turn."""
-    changes = [POWER_UP_S + HOLD_S * index for index in range(len(codes) - 1)]
+def current_target():
+    path = ROOT / "ankor/itrim_target.json"
+    try:
+        value = float(json.loads(path.read_text())["target_ua"]) * 1e-6
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no current target in {path.name}: {error}") from None
+    if not 0.98e-6 < value < 1.02e-6:
+        raise BenchError(f"the current target {value * 1e6} uA lies far from 1 uA")
+    return value
+
+
+def pin_sources(codes, level, bits, prefix, slots):
+    """PWL sources on the code pins that hold each code in turn, the last one to the end."""
+    codes = list(codes) + [codes[-1]] * (slots - len(codes))
+    changes = [POWER_UP_S + HOLD_S * index for index in range(slots - 1)]
     lines = []
-    for bit in range(trim.BITS):
-        levels = [trim.pin_levels(code)[bit] * level for code in codes]
+    for bit in range(bits):
+        levels = [trim.pin_levels(code, bits)[bit] * level for code in codes]
         points = [(0.0, levels[0])]
         for time, before, after in zip(changes, levels, levels[1:]):
             points += [(time, before), (time + EDGE_S, after)]
-        lines.append(f"vbit{bit} bit{bit} 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")")
-    return lines, POWER_UP_S + HOLD_S * (len(codes) - 1)
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl("
+                     + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")")
+    return lines
 
 
-def read_window(runner, codes):
-    """VREF at each code of a window, read through the pins."""
-    lines, stop = pin_sources(codes, runner.vddl)
+def read_windows(runner, codes, current_codes):
+    """VREF and IBIAS0 at each code of a window each, read through the pins in one run."""
+    slots = max(len(codes), len(current_codes))
+    lines = pin_sources(codes, runner.vddl, trim.BITS, "bit", slots)
+    lines += pin_sources(current_codes, runner.vddl, trim.CURRENT_BITS, "ibit", slots)
     body = (ROOT / "bench/trim_window.sp").read_text()
-    params = {"trim_temp": TRIM_CELSIUS, "stop_time": stop}
+    params = {"trim_temp": TRIM_CELSIUS, "stop_time": POWER_UP_S + HOLD_S * (slots - 1)}
     runner.run("window", runner.deck("window", params, top_cells() + lines, body=body),
-               tag=f"window_{codes[0]}_{codes[-1]}")
+               tag=f"window_{codes[0]}_{codes[-1]}_{current_codes[0]}_{current_codes[-1]}")
+    path = runner.folder / "trim_window.raw"
     try:
-        return post.code_sweep(runner.folder / "trim_window.raw")
+        return post.code_sweep(path), post.current_sweep(path)
     except (rawfile.RawFileError, measure.MeasureError) as error:
         raise BenchError(f"the window of codes: {error}") from None
 
 
-def curve(runner, code):
+def curve(runner, code, current_code):
     body = (ROOT / "bench/trim_curve.sp").read_text()
-    runner.run("curve", runner.deck("curve", {"code": code}, top_cells(), body=body))
+    params = {"code": code, "icode": current_code, "curve_time": CURVE_S, "read_from": CURVE_S - 10e-6}
+    runner.run("curve", runner.deck("curve", params, top_cells(), body=body))
     try:
         plot = rawfile.last_plot(runner.folder / "trim_curve.raw")
         temperatures, volts, starts = (plot[name].real for name in ("temperature", "vref_v", "vs_v"))
+        currents = np.array([plot[f"ibias{output}_a"].real for output in range(4)])
     except rawfile.RawFileError as error:
         raise BenchError(f"the trimmed curve: {error}") from None
     for celsius, start in zip(temperatures, starts):
         if start > STARTUP_OFF_V:
             raise BenchError(f"the trimmed reference kept its start-up on at {celsius:g} C")
-    return temperatures, volts
+    return temperatures, volts, currents
 
 
 def main():
     runner = Runner()
     aim = target()
 
-    untrimmed = read_window(runner, [0]).at(0)
+    current_aim = current_target()
+    first, first_current = read_windows(runner, [0], [0])
+    untrimmed, current_untrimmed = first.at(0), first_current.at(0)
     guess = trim.predicted_code(untrimmed, aim, STEP_V)
-    code, measured = trim.search(lambda codes: read_window(runner, codes), aim, guess, HALF_WINDOW)
+    current_guess = trim.predicted_code(current_untrimmed / NOMINAL_A, current_aim / NOMINAL_A, CURRENT_STEP,
+                                        trim.CURRENT_BITS)
+    (code, measured), (current_code, current_measured) = trim.search_pair(
+        lambda codes, current_codes: read_windows(runner, codes, current_codes),
+        trim.Search(aim, guess, HALF_WINDOW), trim.Search(current_aim, current_guess, HALF_WINDOW, trim.CURRENT_BITS))
 
-    temperatures, volts = curve(runner, code)
-    at_trim = volts[np.argmin(np.abs(temperatures - TRIM_CELSIUS))]
+    temperatures, volts, currents = curve(runner, code, current_code)
+    index = int(np.argmin(np.abs(temperatures - TRIM_CELSIUS)))
+    at_trim = volts[index]
     if abs(at_trim - measured.at(code)) > SAME_SAMPLE_V:
         raise BenchError(f"the curve gives {at_trim:.6f} V at {TRIM_CELSIUS:g} C against the window's "
                          f"{measured.at(code):.6f} V, so the two runs are not one sample")
+    current_at_trim = currents[0, index]
+    if abs(current_at_trim / current_measured.at(current_code) - 1) > SAME_SAMPLE_FRACTION:
+        raise BenchError(f"the curve gives {current_at_trim * 1e6:.5f} uA at {TRIM_CELSIUS:g} C against the "
+                         f"window's {current_measured.at(current_code) * 1e6:.5f} uA, so the two runs are not "
+                         f"one sample")
 
     error = volts - NOMINAL_V
     worst = int(np.argmax(np.abs(error)))
@@ -114,6 +155,20 @@ def main():
     print(f"trimmed_high_v = {volts.max():.6f}")
     print(f"trimmed_worst_celsius = {temperatures[worst]:g}")
     print(f"trimmed_error_mv = {abs(error[worst]) * 1e3:.4f}")
+
+    deviation = 100 * (currents / NOMINAL_A - 1)
+    output, point = np.unravel_index(int(np.argmax(np.abs(deviation))), deviation.shape)
+    print(f"itrim_target_ua = {current_aim * 1e6:.5f}")
+    print(f"iuntrimmed_ua = {current_untrimmed * 1e6:.5f}")
+    print(f"itrim_guess = {current_guess}")
+    print(f"itrim_code = {current_code}")
+    print(f"itrimmed_27_ua = {current_measured.at(current_code) * 1e6:.5f}")
+    for number in range(4):
+        print(f"itrimmed_low_ua_{number} = {currents[number].min() * 1e6:.5f}")
+        print(f"itrimmed_high_ua_{number} = {currents[number].max() * 1e6:.5f}")
+    print(f"itrimmed_worst_output = {output}")
+    print(f"itrimmed_worst_celsius = {temperatures[point]:g}")
+    print(f"itrimmed_error_pct = {abs(deviation[output, point]):.4f}")
 
 
 if __name__ == "__main__":

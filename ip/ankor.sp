@@ -11,17 +11,23 @@
 .include string.sp
 .include tree.sp
 .include shifter.sp
+.include vtoi.sp
+.include itrim.sp
+.include isink.sp
 
 * Reference
-.subckt ankor VDD VSS VREF VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-xloop VDD VSS VREF VG VG B B VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ankor_loop
+.subckt ankor VDD VSS VREF IBIAS0 IBIAS1 IBIAS2 IBIAS3 VDDL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ITRIM5
+xloop VDD VSS VREF VG VG B B IBIAS0 IBIAS1 IBIAS2 IBIAS3 VDDL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ITRIM5 ankor_loop
 .ends ankor
 
 * Reference with two of its nets split open: the amplifier output (OUT) from
 * the follower gate (VG), and the amplifier's inverting input (INN) from the
 * core node B. The product joins each pair. Testbenches place a loop-gain
 * probe between OUT and VG, or an input offset between B and INN.
-.subckt ankor_loop VDD VSS VREF OUT VG INN B VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
+.subckt ankor_loop VDD VSS VREF OUT VG INN B IBIAS0 IBIAS1 IBIAS2 IBIAS3 VDDL
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ITRIM5
 
 * Bias and start-up
 xbias    VDD VSS PB PC NB NC                 bias
@@ -65,6 +71,21 @@ xshift4   VDD VH VDDL VSS TRIM4 S4  SB4         shifter
 xshift5   VDD VH VDDL VSS TRIM5 S5  SB5         shifter
 xshift6   VDD VH VDDL VSS TRIM6 SB6 S6          shifter
 
+* Current output
+* I = VBG/R_F + (VBG - VA)/R_X in the V-to-I, scaled by the current code in
+* the trim and sunk on four pins. The sign bit's shifter outputs are crossed
+* here too, so the trim's binary word is code + 32.
+xvtoi     VDD VSS VBG A PB NB PI X             vtoi
+xitrim    VDD VSS PI PC X
++ IS0 IS1 IS2 IS3 IS4 IS5 ISB0 ISB1 ISB2 ISB3 ISB4 ISB5 SUM itrim
+xisink    VDD VSS PB SUM IBIAS0 IBIAS1 IBIAS2 IBIAS3 isink
+xishift0  VDD VH VDDL VSS ITRIM0 IS0  ISB0      shifter
+xishift1  VDD VH VDDL VSS ITRIM1 IS1  ISB1      shifter
+xishift2  VDD VH VDDL VSS ITRIM2 IS2  ISB2      shifter
+xishift3  VDD VH VDDL VSS ITRIM3 IS3  ISB3      shifter
+xishift4  VDD VH VDDL VSS ITRIM4 IS4  ISB4      shifter
+xishift5  VDD VH VDDL VSS ITRIM5 ISB5 IS5       shifter
+
 * Wire load estimates
 * Plain capacitors, since these stand for routing and no kit device models
 * a wire. Values assume about 100 um of metal 1 and 2 per net at 0.1 fF/um
@@ -84,4 +105,7 @@ cwire_nc   NC   VSS  15f
 cwire_start START VSS 10f
 cwire_vn   VN   VSS  10f
 cwire_vh   VH   VSS  20f
+cwire_pi   PI   VSS  20f
+cwire_x    X    VSS  10f
+cwire_sum  SUM  VSS  20f
 .ends ankor_loop

@@ -22,8 +22,10 @@ from record import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/crossings"
-CELLS = ["bias", "startup", "amp", "follower", "rail", "pnp_array", "rnet", "string", "tree", "shifter"]
-BENCHES = ["top_tran", "top_loop", "top_psrr", "top_line", "top_codes", "amp_gain", "pnp_dvbe", "rnet_ratio"]
+CELLS = ["bias", "startup", "amp", "follower", "rail", "pnp_array", "rnet", "string", "tree", "shifter",
+         "vtoi", "itrim", "isink"]
+BENCHES = ["top_tran", "top_loop", "top_psrr", "top_line", "top_codes", "top_icomp", "amp_gain", "pnp_dvbe",
+           "rnet_ratio"]
 POSTS = {"top_codes": "python3 -m ankor.post codes top_codes.raw"}
 
 # res_xhigh_po body, the kit's model at its nominal sheet resistance
@@ -37,6 +39,7 @@ VDDL = {2.7: 1.62, 3.3: 1.8, 3.6: 1.98}
 # name, process, vdd, temp, res and cap, coefficient restored
 CROSSINGS = [
     ("ss_2v7_cold", "ss", 2.7, -40, None, False),
+    ("ss_3v6_cold", "ss", 3.6, -40, None, False),
     ("ff_2v7_hot", "ff", 2.7, 125, None, False),
     ("sf_cold", "sf", 3.3, -40, None, False),
     ("sf_hot", "sf", 3.3, 125, None, False),
@@ -67,6 +70,9 @@ FIGURES = [
     ("top_codes.trim_low_v", "Code -64 (V)", "ankor:trim_low"),
     ("top_codes.trim_high_v", "Code +63 (V)", "ankor:trim_high"),
     ("top_codes.trim_step_mv", "Step (mV)", "ankor:trim_step"),
+    ("top_tran.ibias0_ua", "IBIAS0 (uA)", ""),
+    ("top_tran.iout_settle_us", "IBIAS0 settle (us)", "ankor:iout_ramp"),
+    ("top_icomp.iout_compliance_pct", "IBIAS0 compliance (%)", "ankor:iout_compliance"),
     ("amp_gain.gain_db", "Amp gain (dB)", "amp:gain"),
     ("pnp_dvbe.dvbe_ratio", "dVBE / VT ln 8", "pnp_array:dvbe_ratio"),
     ("rnet_ratio.k", "R1 / R3", "rnet:ratio"),

@@ -409,3 +409,42 @@ def test_garbled_drift_fails(garble):
         del section["deviations"]["dvbe"]
     with pytest.raises(model.ModelError):
         model.parameters_from(data)
+
+
+# Current output
+CURRENT = model.CurrentDesign(rf_units=13, rx_units=27, unit_length=120.6, mp_units=9, fixed_units=15,
+                              coarse_units=(1, 2, 4), feed_units=1, divider_units=8, fine_units=(1, 2, 4),
+                              reference_units=2, output_units=1)
+
+
+def test_current_weights_follow_the_counts():
+    """SUM = (113 + code + 32) u/8 with u = I/9, and each output takes half of SUM."""
+    for code in (-32, -1, 0, 1, 31):
+        assert CURRENT.weight(code) == pytest.approx((145 + code) / 144, rel=1e-12)
+    weights = np.array([CURRENT.weight(code) for code in range(-32, 32)])
+    steps = np.diff(weights) / weights[:-1]
+    assert np.all(steps > 0.0057) and np.all(steps < 0.0089)
+    with pytest.raises(model.trim.TrimError):
+        CURRENT.weight(32)
+
+
+def test_real_current_design_counts():
+    assert model.current_design_of(ROOT) == CURRENT
+
+
+def test_ideal_vtoi_sums_its_two_terms(ideal):
+    data = ideal_data()
+    data["current"] = {"temperatures": TEMPERATURES.tolist(), "unit_ohm": [100e3] * TEMPERATURES.size}
+    laws = model.parameters_from(data)
+    point = model.solve(DESIGN, laws, 27.0)
+    expected = point.vbg / 1.3e6 + (point.vbg - point.a) / 2.7e6
+    assert model.vtoi_current(DESIGN, CURRENT, laws, 27.0) == pytest.approx(expected, rel=1e-12)
+    codes = model.ibias_codes(DESIGN, CURRENT, laws, 27.0)
+    assert codes.size == 64 and codes[32] == pytest.approx(expected * 145 / 144, rel=1e-12)
+    curve = model.ibias_curve(DESIGN, CURRENT, laws, [-40.0, 27.0, 125.0])
+    assert curve[1] == pytest.approx(codes[32], rel=1e-12)
+
+
+def test_current_without_its_resistor_run_fails(ideal):
+    with pytest.raises(model.ModelError):
+        model.vtoi_current(DESIGN, CURRENT, ideal, 27.0)

@@ -32,6 +32,19 @@ def test_pins_are_twos_complement():
     assert trim.pin_levels(-6) == [0, 1, 0, 1, 1, 1, 1]
 
 
+def test_current_pins_are_twos_complement():
+    assert trim.limits(trim.CURRENT_BITS) == (-32, 31)
+    assert trim.pin_levels(0, 6) == [0] * 6
+    assert trim.pin_levels(-1, 6) == [1] * 6
+    assert trim.pin_levels(-32, 6) == [0, 0, 0, 0, 0, 1]
+    assert trim.pin_levels(31, 6) == [1, 1, 1, 1, 1, 0]
+    assert trim.codes(6)[0] == -32 and trim.codes(6)[-1] == 31
+    with pytest.raises(trim.TrimError):
+        trim.pin_levels(32, 6)
+    with pytest.raises(trim.TrimError):
+        trim.limits(5)
+
+
 def test_taps_run_from_lowest_code():
     assert trim.tap_of(-64) == 0
     assert trim.tap_of(0) == 64
@@ -187,7 +200,7 @@ def test_short_passes_through_other_codes_are_passed_over():
 def test_waveforms_of_the_wrong_shape_fail():
     time, vref, pins = waveforms(1)
     with pytest.raises(trim.TrimError):
-        trim.from_waveforms(time, vref, pins[:6])
+        trim.from_waveforms(time, vref, pins[:5])
     with pytest.raises(trim.TrimError):
         trim.from_waveforms(time, vref[:-1], pins)
     with pytest.raises(trim.TrimError):
@@ -250,3 +263,58 @@ def test_search_gives_up_after_its_rounds():
 def test_search_refuses_a_reader_that_skips_codes():
     with pytest.raises(trim.TrimError):
         trim.search(lambda codes: trim.sweep(codes[:-1], [1.2 + 1e-3 * c for c in codes[:-1]]), 1.2, centre=0)
+
+
+# Current code
+def current_waveforms(hold=10e-6, points=20):
+    """ITRIM pins counting through every current code, IBIAS0 a known line of the code."""
+    time, current, pins = [], [], [[] for _ in range(trim.CURRENT_BITS)]
+    for index, code in enumerate(trim.codes(trim.CURRENT_BITS)):
+        span = list(np.linspace(index * hold, (index + 1) * hold, points, endpoint=False))
+        time += span
+        current += [1e-6 * (1 + code / 145)] * len(span)
+        for bit, level in enumerate(trim.pin_levels(code, trim.CURRENT_BITS)):
+            pins[bit] += [1.8 * level] * len(span)
+    return np.array(time), np.array(current), np.array(pins)
+
+
+def test_current_waveforms_give_every_code():
+    measured = trim.from_waveforms(*current_waveforms())
+    assert list(measured.codes) == trim.codes(trim.CURRENT_BITS)
+    assert measured.at(-32) == pytest.approx(1e-6 * (1 - 32 / 145), rel=1e-12)
+    assert np.allclose(measured.steps, 1e-6 / 145)
+
+
+def test_current_search_stays_in_its_range():
+    def reader(codes):
+        return trim.sweep(codes, [0.8e-6 * (1 + code / 145) for code in codes])
+    code, _ = trim.search(reader, 1.0e-6, centre=28, bits=trim.CURRENT_BITS)
+    assert code == 31
+    assert trim.window(30, 4, trim.CURRENT_BITS) == list(range(26, 32))
+    assert trim.predicted_code(0.8, 1.0, 1 / 145, trim.CURRENT_BITS) == 29
+
+
+def test_paired_searches_share_their_runs():
+    voltage = Reader(offset=-10.3e-3)
+    windows = []
+
+    def read(codes_first, codes_second):
+        windows.append((codes_first, codes_second))
+        currents = trim.sweep(codes_second, [0.9e-6 * (1 + code / 145) for code in codes_second])
+        return voltage(codes_first), currents
+
+    (code, _), (current_code, measured) = trim.search_pair(
+        read, trim.Search(1.202, 11), trim.Search(1.0e-6, 0, bits=trim.CURRENT_BITS))
+    assert code == 11 and current_code == 16
+    assert measured.at(16) == pytest.approx(0.9e-6 * (1 + 16 / 145))
+    assert len(windows) == 2
+    assert windows[1][0] == windows[0][0]
+
+
+def test_paired_searches_give_up_after_their_rounds():
+    def read(codes_first, codes_second):
+        return (trim.sweep(codes_first, [1.14 + 1.09e-3 * code for code in codes_first]),
+                trim.sweep(codes_second, [0.9e-6 + 1e-9 * code for code in codes_second]))
+
+    with pytest.raises(trim.TrimError):
+        trim.search_pair(read, trim.Search(1.202, 0, half=2), trim.Search(1e-6, 0, bits=6), rounds=1)
