@@ -3,6 +3,7 @@
 # model.py  model bench: block runs, error model, whole reference
 # -----------------------------------------------------------------------------
 """Usage: python3 bench/model.py [SAMPLES [WORKERS]]
+       python3 bench/model.py vout|codes
        python3 bench/model.py mismatch [SAMPLES [WORKERS]]
        python3 bench/model.py current
 
@@ -10,9 +11,10 @@ Run by signoff as the command of benches model and model_iout, once a
 corner, in $SIGNOFF_DIR. It simulates the blocks through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, writes their laws to model_parameters.json, solves the
 model, and compares its VREF with its own run of the whole reference.
-WORKERS block samples run at once (3 by default). With `mismatch`, it
-stops after the block samples and the model's budget, before the whole
-reference. With `current`, it runs
+WORKERS block samples run at once (3 by default). The modes run one part
+each after the laws: `vout` the untrimmed whole reference, `codes` its
+sweep of every code, and `mismatch` the block samples at the corner's
+temperature alone with the model's budget. With `current`, it runs
 the laws that the core's levels need and the V-to-I's resistor unit, and
 compares the model's IBIAS0 at every current code with a run of the whole
 reference.
@@ -40,6 +42,10 @@ SAMPLE_WORKERS = 3
 
 # Temperatures of the block mismatch samples, as in bench/model_mismatch.sp
 MISMATCH_GRID = [-40.0, 27.0, 125.0]
+
+# Parts of the bench that a mode runs alone: the untrimmed VREF, the sweep
+# of every code, or the block samples at the corner's temperature
+MODES = ("vout", "codes", "mismatch")
 
 # Working state: the start-up off, VBG within 1 mV of the model's level
 STARTUP_OFF_V = 0.1
@@ -126,12 +132,15 @@ def amplifier_law(runner, levels, beta):
     return {"temperatures": keys, "offset": [offsets[key] for key in keys], "gain_db": float(gain_db)}, loop, noise
 
 
-def mismatch(runner, levels, beta, count, workers=SAMPLE_WORKERS):
-    """Block deviations of fixed-seed mismatch samples over temperature, and their sigmas at the corner."""
+def mismatch(runner, levels, beta, count, workers=SAMPLE_WORKERS, grid=MISMATCH_GRID):
+    """Block deviations of fixed-seed mismatch samples over temperature, and their sigmas at the corner.
+
+    With one temperature in the grid, only the sigmas are kept.
+    """
     header = runner.header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     if ".param MC_MM_SWITCH=1" not in header:
         raise BenchError("the kit header has no mismatch switch")
-    if runner.temperature not in MISMATCH_GRID:
+    if runner.temperature not in grid:
         raise BenchError(f"the corner's {runner.temperature:g} C is not among the mismatch run's temperatures")
     temperatures = sorted(levels)
     laws = {"level_a": [levels[t].a for t in temperatures], "level_b": [levels[t].b for t in temperatures],
@@ -146,15 +155,17 @@ def mismatch(runner, levels, beta, count, workers=SAMPLE_WORKERS):
 
     def one(seed):
         seeded = re.sub(r"seed=\d+", f"seed={seed}", header)
-        text = runner.deck("mismatch", {"beta": beta}, lines, header=seeded)
+        body = re.sub(r"(?m)^foreach celsius .*$", "foreach celsius " + " ".join(f"{t:g}" for t in grid),
+                      (ROOT / "bench/model_mismatch.sp").read_text())
+        text = runner.deck("mismatch", {"beta": beta}, lines, header=seeded, body=body)
         printed = runner.run("mismatch", text, tag=f"mismatch_{seed}")
         rows = {round(row[0], 6): row[1:] for row in runner.points(printed, "sample_point", 9)}
-        if sorted(rows) != MISMATCH_GRID:
-            raise BenchError(f"mismatch sample {seed} printed {sorted(rows)} C, not {MISMATCH_GRID}")
+        if sorted(rows) != sorted(grid):
+            raise BenchError(f"mismatch sample {seed} printed {sorted(rows)} C, not {grid}")
         for celsius, row in rows.items():
             if row[7] > STARTUP_OFF_V:
                 raise BenchError(f"mismatch sample {seed} has no working state at {celsius:g} C")
-        return [rows[celsius][:7] for celsius in MISMATCH_GRID]
+        return [rows[celsius][:7] for celsius in grid]
 
     # Samples are independent runs, so a few share the cores that the
     # other corners leave free
@@ -165,11 +176,15 @@ def mismatch(runner, levels, beta, count, workers=SAMPLE_WORKERS):
     mean = data.mean(axis=0)
     deviations = data - mean
     deviations[:, :, 2:] /= mean[:, 2:]
-    corner = deviations[:, MISMATCH_GRID.index(runner.temperature), :]
+    corner = deviations[:, list(grid).index(runner.temperature), :]
     sigma = {name: float(np.std(corner[:, index], ddof=1)) for index, name in enumerate(model.CONTRIBUTORS)}
-    return {"samples": count, "source": f"{count} fixed-seed mismatch samples of the blocks at this corner",
-            **sigma, "temperatures": MISMATCH_GRID,
-            "deviations": {name: deviations[:, :, index].tolist() for index, name in enumerate(model.CONTRIBUTORS)}}
+    result = {"samples": count, "source": f"{count} fixed-seed mismatch samples of the blocks at this corner",
+              **sigma}
+    if len(grid) > 1:
+        result["temperatures"] = list(grid)
+        result["deviations"] = {name: deviations[:, :, index].tolist()
+                                for index, name in enumerate(model.CONTRIBUTORS)}
+    return result
 
 
 def whole_reference(runner):
@@ -221,11 +236,11 @@ def current_output(runner, design, data, celsius):
 def main(argv):
     if argv[:1] == ["current"]:
         return main_current()
-    blocks_only = argv[:1] == ["mismatch"]
-    counts = argv[1:] if blocks_only else argv
-    samples = int(counts[0]) if counts else SAMPLES
+    mode = argv[0] if argv[:1] and argv[0] in MODES else None
+    counts = argv[1:] if mode else argv
+    samples = int(counts[0]) if counts else (SAMPLES if mode in (None, "mismatch") else 0)
     workers = int(counts[1]) if len(counts) > 1 else SAMPLE_WORKERS
-    if samples < 0 or workers < 1 or (blocks_only and not samples):
+    if samples < 0 or workers < 1 or (mode == "mismatch" and not samples):
         raise BenchError(f"cannot run {samples} samples on {workers} workers")
     runner = Runner()
     design = model.design_of(ROOT)
@@ -253,7 +268,8 @@ def main(argv):
                      "q1": q1[:, 1].tolist(), "q2": q2[:, 1].tolist(),
                      "loop_real": loop[:, 1].tolist(), "loop_imag": loop[:, 3].tolist()}
     if samples:
-        data["mismatch"] = mismatch(runner, levels, beta, samples, workers)
+        grid = [celsius] if mode == "mismatch" else MISMATCH_GRID
+        data["mismatch"] = mismatch(runner, levels, beta, samples, workers, grid)
     path = runner.folder / "model_parameters.json"
     path.write_text(json.dumps(data, indent=1))
 
@@ -281,14 +297,15 @@ def main(argv):
     for name in noise.density:
         print(f"noise_{name}_uvrms = {noise.rms(name) * 1e6:.3f}")
     print(f"noise_model_uvrms = {noise.rms() * 1e6:.3f}")
-    if blocks_only:
-        return
 
     # Whole reference, untrimmed and at every code
-    vout = whole_reference(runner)
-    print(f"vout_top = {vout:.6f}")
-    print(f"vout_model = {point.vref:.6f}")
-    print(f"vout_err_mv = {(point.vref - vout) * 1e3:.4f}")
+    if mode in (None, "vout"):
+        vout = whole_reference(runner)
+        print(f"vout_top = {vout:.6f}")
+        print(f"vout_model = {point.vref:.6f}")
+        print(f"vout_err_mv = {(point.vref - vout) * 1e3:.4f}")
+    if mode not in (None, "codes"):
+        return
     measured = code_sweep(runner)
     if measured.codes.size != trim.TAPS:
         raise BenchError(f"the code sweep gave {measured.codes.size} codes, not {trim.TAPS}")

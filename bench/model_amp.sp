@@ -44,8 +44,6 @@ ac dec 20 10 100k
 let loop_real = real(v(vbg) / (v(inp) - v(inn)))
 let loop_imag = imag(v(vbg) / (v(inp) - v(inn)))
 wrdata amp_loop.txt loop_real loop_imag
-* KLU has no noise analysis, so the noise runs on the sparse solver
-option sparse
 noise v(vbg) vsignal dec 20 10 100k
 setplot previous
 wrdata amp_noise.txt inoise_spectrum

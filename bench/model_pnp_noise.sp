@@ -10,8 +10,6 @@ xpair ea eb 0 pnp_array
 .control
 set num_threads=1
 option temp=$&corner_temp
-* KLU has no noise analysis, so the noise runs on the sparse solver
-option sparse
 noise v(ea) iq1 dec 20 10 100k
 setplot previous
 wrdata pnp_noise_q1.txt onoise_spectrum

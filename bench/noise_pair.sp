@@ -20,8 +20,6 @@ let lone_ohm = lone_v / 1u
 print lone_ohm lone_v
 
 * bench/noise_pair.py sets the noise pair here
-* KLU has no noise analysis, so the noise runs on the sparse solver
-option sparse
 noise v(top) ifeed dec 1 1k 10k 1
 setplot noise1
 let density = onoise_spectrum[0]

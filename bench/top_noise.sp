@@ -40,9 +40,6 @@ if (v(vref) > 1.144) & (v(vref) < 1.256) & (vs < 0.1)
   let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs5_2.msky130_fd_pr__nfet_05v0_nvt[gds]
   let tree_ohm = tree_ohm + 1 / @m.xtop.xloop.xtree.xs6_1.msky130_fd_pr__nfet_05v0_nvt[gds]
   write top_noise_tree.raw tree_ohm
-
-  * KLU has no noise analysis, so the noise runs on the sparse solver
-  option sparse
   * bench/top_noise.py sets the silent resistors' noise pairs here
   noise v(vref) vsupply dec 20 10 100k 1
   setplot noise1

@@ -61,8 +61,6 @@ alter iref ac = 0
 alter ihv ac = 0
 alter invt ac = 0
 alter invt8 ac = 0
-* KLU has no noise analysis, so the noise runs on the sparse solver
-option sparse
 noise v(oref) vtap lin 1 10k 10k
 let per_ohm = onoise_spectrum^2 / $zref
 set per_ohm = "$&per_ohm"

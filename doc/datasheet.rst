@@ -36,6 +36,14 @@ selects T64, 0.9231 of VBG. The amplifier, the PNP array and the core
 resistors are drawn in Magic. The follower, the rail, the string, the tree
 and the shifters are not drawn yet.
 
+The same core sets a trimmed current output. Four pins, IBIAS0 to IBIAS3,
+sink 1.000 uA each once a 6-bit current code on ITRIM0 to ITRIM5 is set,
+and the current stays within about 1 % of its trimmed value from -40 to
+125 C (section 10). It is made from VBG and the core node A with gates
+only, scaled by a mirror and divider of identical units, and sunk through
+cascoded mirrors that hold from 0.5 V to VDD at the pin. The current
+output is not drawn yet.
+
 1.1 Block diagram
 -----------------
 
@@ -63,6 +71,19 @@ and the shifters are not drawn yet.
                   │ 16 dummies       │
                   └──────┬───────────┘
     VSS ─────────────────┴────────────────────────────────────────────────────────────────
+
+    Current output
+                     ┌───────────────┐  PI  ┌──────────────────┐  SUM  ┌──────────────┐
+    VBG, A ─────────►│ vtoi          ├─────►│ itrim            ├──────►│ isink        ├──► IBIAS0..IBIAS3
+    PB, NB ─────────►│ X held at VBG,│◄──X──┤ 9 MP units, 15   │       │ SUM/2 a pin, │    (sinks to VSS)
+                     │ Y at VA, R_F, │      │ fixed, 3 coarse  │  PB ─►│ cascoded     │
+                     │ R_X           │  PC ►│ and 3 fine bits  │       └──────────────┘
+                     └───────────────┘      └────────▲─────────┘
+                                                     │ IS0..IS5, ISB0..ISB5
+                                            ┌────────┴─────────┐
+                                    VDDL ──►│ shifter x6       │◄── ITRIM0..ITRIM5
+                                      VH ──►│ VDDL to VH       │
+                                            └──────────────────┘
 
 1.2 Sources of the figures
 --------------------------
@@ -121,7 +142,8 @@ up raises VREF by about 1.09 mV. With VDDL at 0 V every shifter output is
 low whatever the pins, so code 0 is selected. Each pin drives only the
 gates of an inverter on VDDL, so a pin held at up to 1.98 V while VDDL is
 absent sets no bit (row ``pins_no_vddl``). The code pins have no pull
-device and must be driven while VDDL is up.
+device and must be driven while VDDL is up. The current output's pins,
+IBIAS0 to IBIAS3 and ITRIM0 to ITRIM5, are given in section 10.2.
 
 3. Operating conditions
 =======================
@@ -144,8 +166,11 @@ are those of every table in this datasheet.
      - -40 to 125 C
    * - Load at VREF
      - 10 pF of MOS gate
+   * - Load at IBIAS0 to IBIAS3
+     - a bias tree's diode or any load that holds the pin from 0.5 V to
+       VDD, or open
    * - Trim
-     - one code, found at 27 C
+     - one VREF code and one current code, found at 27 C
    * - Corner tt
      - tt devices, 3.3 V, VDDL 1.8 V, 27 C, typical resistors and
        capacitors
@@ -1104,7 +1129,265 @@ figure shows the densities at tt from the top_noise run of
 
 .. image:: noise_density.png
 
-10. Drawn core
+10. Current output
+==================
+
+10.1 Operation
+--------------
+
+Four pins, IBIAS0 to IBIAS3, sink 1.000 uA each once trimmed, for the
+bias trees of the chip's regulators. The current is made from the core's
+own voltages in the V-to-I cell (``ip/vtoi.sp``)::
+
+    I = VBG / R_F + (VBG - VA) / R_X
+
+The first term falls with the res_high_po body's coefficient, and the
+second rises, because VBG - VA is the core leg's current times its upper
+resistor. R_F is 13 and R_X 27 units of res_high_po_0p35 of l = 120.6 um,
+so the second term is 18.1 % of I at tt and 27 C, where the sum is
+flattest from -40 to 125 C. Both terms scale as 1/R, so the resistor
+corner moves I but not its law. An amplifier with a native input pair
+holds node X at VBG by driving the gate line PI of nine PMOS units, and a
+PMOS-input amplifier whose input is a gate on A holds node Y, R_X's lower
+end, at VA and sinks R_X's current. Neither takes current from the core
+or loads VG. The block has no start-up of its own and comes up with VBG.
+
+The trim (``ip/itrim.sp``) scales the sum. Every PMOS on PI is the same
+w = 1 um, l = 16 um unit, so each carries u = I/9, and each group sits
+under a cascode on PC, which holds every unit's drain at one voltage.
+Fifteen units feed SUM always. Coarse groups of 1, 2 and 4 units are
+steered into SUM or to VSS by ITRIM3 to ITRIM5, and one unit feeds an
+NMOS divider of eight units, whose groups of 1, 2 and 4 take u/8 each out
+of SUM while ITRIM0 to ITRIM2 are low. SUM then carries (113 + n) u/8 for
+the binary word n = code + 32. The sinks (``ip/isink.sp``) mirror SUM
+from a reference of two units to one unit on each pin, so::
+
+    IBIAS = I (145 + code) / 144
+
+Each sink unit is a stack of three nfet_g5v0d10v5 devices of w = 24 um,
+l = 20 um (1440 um2) under a w = 4 um, l = 2 um cascode, whose gate NC
+comes from a wide-swing bias leg on one PB unit with 11 pF of MIM
+capacitance.
+
+10.2 Pins and code
+------------------
+
+The current output adds the pins below to those of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Pin
+     - Type
+     - Function
+   * - IBIAS0 to IBIAS3
+     - outputs, current sinks to VSS
+     - 1.000 uA each once trimmed, for any pin voltage from 0.5 V to VDD
+   * - ITRIM0 to ITRIM4
+     - inputs at VDDL levels
+     - current code bits 0 (least significant) to 4
+   * - ITRIM5
+     - input at VDDL levels
+     - current code sign bit
+
+The current code is two's complement, from -32 to +31, and independent of
+the VREF code. Code 0, with every pin low, is the untrimmed current, and a
+positive code raises it by I/144 a step, 0.57 to 0.89 % of the current.
+The ITRIM pins go through the same level shifter cell as the TRIM pins, so
+with VDDL absent the code is 0 whatever the pins. An output pin that is
+not used may be left open. The supply current of the outputs comes from
+the clients' own supplies through the pins, not from VDD.
+
+10.3 Characteristics
+--------------------
+
+The table gives the current output's rows from the CI run, with every
+pin loaded by a PMOS diode (pfet_g5v0d10v5, w = 4 um, l = 4 um) to a
+client supply of its own, except where a row drives the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IBIAS0 at code -32 (uA)
+     - at most 0.95
+     - 0.791
+     - 0.713
+     - 0.887
+   * - IBIAS0 at code 0, untrimmed (uA)
+     -
+     - 1.016
+     - 0.915
+     - 1.138
+   * - IBIAS0 at code +31 (uA)
+     - at least 1.05
+     - 1.233
+     - 1.110
+     - 1.382
+   * - Smallest and largest step (%)
+     - 0.2 to 1.0
+     - 0.574 to 0.886
+     - 0.572 to 0.885
+     - 0.576 to 0.887
+   * - Model against transistors, worst of 64 codes (%), model
+     - at most 1
+     - 0.067
+     - 0.036
+     - 0.115
+   * - Trimmed at 27 C, largest distance of any output from 1.000 uA
+       over -40 to 125 C (%)
+     - at most 3
+     - 0.86
+     - 0.69
+     - 0.74
+   * - The same, worst of 30 samples (%)
+     - at most 3
+     - 1.36
+     -
+     -
+   * - IBIAS0's change over its pin voltage from 0.5 V to VDD (%)
+     - at most 0.5
+     - 0.125
+     - 0.036
+     - 0.335
+   * - IBIAS0's change over VDD from 2.7 to 3.6 V (%)
+     - at most 0.5
+     - 0.010
+     - 0.007
+     - 0.054
+   * - VREF's largest change while IBIAS0 steps from 0.5 V to VDD in
+       100 ns and back, or once it is open (mV)
+     - at most 0.5
+     - 0.021
+     - 0.019
+     - 0.018
+   * - IBIAS1's largest change in the same cases (%)
+     - at most 0.5
+     - 0.126
+     - 0.080
+     - 0.163
+   * - IBIAS0 with VDDL at 0 V and every ITRIM pin at 1.98 V, against
+       code 0 (%)
+     - within 0.25
+     - 0.000
+     - 0.000
+     - 0.000
+   * - IBIAS0 settled to 1 % after the 10 us supply ramp (us)
+     - at most 50
+     - 25.3
+     - 28.3
+     - 26.3
+   * - IBIAS0's peak over its final value after the ramp (%)
+     - at most 10
+     - 2.2
+     - 5.8
+     - 1.8
+
+The rows come from the benches model_iout (the code sweep and the model),
+trim (the trimmed current), top_icomp, top_iiso, top_pins and top_tran.
+With R_X wired from 13 of its 27 units (a planted fault), row
+``model_iout`` misses by 13.9 to 19.3 % at the three corners, because the
+transistors' current rises by nearly a fifth while the model counts all 27
+units.
+
+10.4 Temperature law and trim
+-----------------------------
+
+The current trim search runs in bench trim beside the VREF search, in the
+same power-ups. At 27 C the untrimmed IBIAS0 gives a first guess of the
+code, a window of nine codes around it is read through the ITRIM pins, and
+the code nearest the target is kept. The target is 1.005195 uA, that is
+1.000 uA times the model's nominal tt curve at 27 C over the midpoint of
+its extremes (``ankor/itrim_target.json``, ``make itrim-target``). That
+curve runs from 1.005511 to 1.016548 uA at code 0, a span of 1.09 %, with
+its peak near 40 C. The trimmed reference is then powered up at -40, -10,
+27, 45, 70, 100 and 125 C, and every output is read.
+
+At tt the search keeps code -2, and IBIAS0 reads 1.0019 uA at 27 C, 1.0021
+uA at its peak and 0.9914 uA at 125 C, so the row's 0.86 % comes from the
+law's bow and the step's residue. Over the 30 samples the worst output of
+the worst sample ends 1.36 % from 1.000 uA. The four outputs' mismatch
+against IBIAS0 is about 0.23 % sigma in a 30-sample run of the sinks
+alone, which the trimmed figure carries, since only IBIAS0 is trimmed.
+The figure shows every output of the 30 samples and IBIAS0 at the three
+corners.
+
+.. image:: iout_trimmed.png
+
+The next figure gives IBIAS0 against the code at the three corners, with
+the step from the code below. The coarse bits change at every eighth code
+and the steps run smoothly through them, because both parts are counts of
+one unit.
+
+.. image:: iout_codes.png
+
+10.5 Compliance
+---------------
+
+Each output holds its current from 0.5 V to VDD at its pin. The bottom of
+each stack sits 0.26 V (ss_cold) to 0.40 V (ff_hot) above VSS, set by the
+wide-swing bias, so at 0.5 V the cascode still has room at 125 C. The
+figure shows IBIAS0 at the levels of bench top_icomp, whose pin steps from
+0.5 V to VDD, against its value at 0.5 V.
+
+.. image:: iout_compliance.png
+
+10.6 Isolation and an opened pin
+--------------------------------
+
+An edge of 0.5 V to VDD in 100 ns on one pin reaches the others only
+through its cascode's gate-drain capacitance, into the 11 pF on NC, and
+moves IBIAS1 by 0.16 % at most. VREF moves by at most 21 uV. A pin left
+open has no effect on the others once settled (0.002 %). A pin that is
+opened while the outputs run draws its stack's channel charge from SUM, and
+the other outputs dip by about 8.5 % and recover within 0.5 % in about
+5 us (design failures, section 7.6).
+
+10.7 Supply current and area
+----------------------------
+
+The current output adds 6.06 uA to the supply current at tt (26.56 uA
+against 20.50 uA before it, both CI runs). By the design's counts that is
+3.6 uA in the 32 PMOS units on PI, 1.5 uA in the V-to-I's two amplifiers
+and 1.0 uA in the sinks' cascode bias. The four output currents come from
+the clients' supplies.
+
+The area is estimated from the schematic, since the current output is not
+drawn yet. The table sums each part's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Devices
+     - Area (um2)
+   * - Sink stacks, cascodes and bias leg
+     - 18 of 480 um2, 6 of 8 um2, 3 in the bias leg
+     - 8,770
+   * - NC capacitance, over the stacks
+     - 6 MIM of 30 x 30 um
+     - 5,400
+   * - R_F, R_X and compensation resistors
+     - 44 res_high_po_0p35 of l = 120.6 um
+     - 1,860 of poly
+   * - V-to-I amplifiers and compensation
+     - 14 MOS devices, 2 MIM
+     - 2,370
+   * - Trim units, cascodes and switches
+     - 47 units of 16 um2, 18 other devices
+     - 830
+
+With wells, guard rings and routing the drawn block is expected at about
+15,000 to 20,000 um2.
+
+11. Drawn core
 ==============
 
 The amplifier, the PNP array and the core resistors are drawn with the
@@ -1164,7 +1447,7 @@ lies in a row of its own under the main row, interleaved ABBA with two
 dummies at each end. Pictures are in ``amp_layout.png``,
 ``pnp_array_layout.png`` and ``rnet_layout.png`` (``make plots``).
 
-11. Records
+12. Records
 ===========
 
 The runs that are too long for CI are kept as records, each naming its run.

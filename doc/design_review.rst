@@ -339,6 +339,64 @@ reading in the table above. The table below keeps them.
      - Row ``noise`` (stretch), which prints the noise with and without
        them, and row ``noise_pair``.
 
+The plan for the current output was reviewed before its design, against
+the specification, the kit's models and the gm/ID tables, with no
+simulation. Its findings I-1 to I-5 are in the table below, with the row or
+run that covers each in the CI run of commit e6f3caa.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I-1
+     - The law's bow was underestimated, and a trim to 1.000 uA at 27 C
+       would leave the current about 1 % low at both ends.
+     - medium
+     - The current trim aims at 1.000 uA times the model's nominal tt
+       curve at 27 C over the midpoint of its extremes, 1.005195 uA
+       (``ankor/itrim_target.json``, ``make itrim-target``).
+     - Rows ``iout_trimmed`` at every corner (0.69 to 0.86 %) and
+       ``iout_trimmed_samples`` (worst of 30, 1.36 %).
+   * - I-2
+     - A replica leg on VG, or a g5v0d10v5 cascode on the follower's
+       drain, has no headroom at ss_cold.
+     - medium
+     - The second term is made with gates only: a native-input amplifier
+       holds X at VBG, and a PMOS-input amplifier whose input is a gate
+       on A holds Y at VA and sinks R_X's current. The follower's cascode
+       is native, on VN.
+     - Rows ``iout_compliance`` (0.036 % at ss_cold) and ``line_step``
+       (5.6 mV at ss_cold, 1 us edge).
+   * - I-3
+     - Matching, compliance and area of the mirrors could not all hold,
+       and a binary mirror of 7 nA units would be large.
+     - medium
+     - The trim has three coarse bits of 1, 2 and 4 units of I/9 and three
+       fine bits from an eight-unit divider (47 units in all). Each sink
+       unit is a stack of three w=24 l=20 devices, 1440 um2, under a
+       wide-swing cascode, with 11 pF on the cascode line.
+     - Rows ``iout_compliance``, ``iout_step`` (0.572 to 0.887 %),
+       ``iout_trimmed_samples`` and ``iout_ramp`` (28.3 us at ss_cold).
+   * - I-4
+     - A window row could not see a current code set while VDDL is
+       absent.
+     - medium
+     - The ITRIM pins go through the repaired shifter cell.
+     - Row ``iout_pins_no_vddl`` at every corner (0.000 %).
+   * - I-5
+     - A fault in the second term's ratio could pass, and a model that
+       took the ratio from block runs would follow it.
+     - medium
+     - The model counts R_F's and R_X's units in ``ip/vtoi.sp`` and the
+       trim's and sinks' units in ``ip/itrim.sp`` and ``ip/isink.sp``.
+     - Fault ``vtoi_rx_half`` (R_X from 13 of its 27 units) fails row
+       ``model_iout`` at every corner, by 13.9 to 19.3 % against 1 %.
+
 2. Runs recorded for the findings
 =================================
 
@@ -456,6 +514,27 @@ The table lists each departure and its reason.
        The AC and noise benches take their operating point from a
        power-up transient (``optran``), because node sets landed on the
        zero-current state at some crossings.
+   * - Current trim
+     - A divider of identical units, such as an M-2M ladder, or a mirror
+       at a larger internal current
+     - A coarse mirror of three bits at u = I/9 and a fine NMOS divider of
+       three bits at u/8, all of identical w=1 units behind PC cascodes,
+       because a binary mirror of 247 units doubled every bench's run time
+       (design failures, sections 7.1 to 7.3).
+   * - Current trim search
+     - A command bench like the VREF trim's, which it may share
+     - The VREF and current windows are held in the same runs, ten
+       microseconds a code, and one curve run reads VREF and all four
+       outputs at each temperature.
+   * - Error model bench
+     - One bench with the block samples
+     - Four benches on one script: ``model`` (the untrimmed VREF),
+       ``model_codes`` (the sweep of every code, which the trim rows read
+       too), ``model_mismatch`` (the block samples, at the corner's
+       temperature alone) and ``model_iout``. A planted fault then runs
+       only the part that its row reads, so CI stays under 30 minutes with
+       the current output. ``make model-sweep`` runs the whole script with
+       its samples at -40, 27 and 125 C.
    * - Compensation
      - Sized for 150 kHz at the fastest crossing
      - 3.3 pF, two MIM units: about 82 kHz at tt and 141 kHz at the

@@ -263,6 +263,17 @@ operating point from the same power-up transient as the AC benches, and
 prints nothing when a feed current lies outside 0.2 to 5 uA. The crossing
 then gives 1.0104.
 
+3.8 The KLU solver on a false state
+----------------------------------
+
+ngspice's KLU solver took about a tenth off each run of the whole
+reference, with the same figures to five digits at tt. In the CI run of
+commit e6f3caa, top_tran at ss_cold with VDDL at 0 V then left the
+reference dead: 5 us into the ramp the start-up node jumped to 4.0 V and
+PB to 2.4 V, above a supply of 1.3 V, the false state of the res_xhigh_po
+strings (section 3.1), and VREF ended at 7.9 mV. The same deck on the
+default solver starts in 18.1 us. The runs use the default solver again.
+
 4. Error model
 ==============
 
@@ -455,3 +466,92 @@ at tt (top_pins on a copy with the old gate). A second inverter on VDDL
 now drives that pull-down, so every gate that a pin reaches is bounded by
 VDDL, and the same case moves VREF by nothing that the run resolves. The
 rows ``pins_no_vddl`` and ``shifter_pins_no_vddl`` keep it.
+
+7. Current output
+=================
+
+7.1 A trim of 247 mirror units slowed every bench
+-------------------------------------------------
+
+The first trim was a binary current mirror of identical PMOS units (w=1
+l=16) at 14 nA each: 72 for the V-to-I's output device, 112 fixed and 63
+steered. Added to the whole reference, those 247 devices took a top_tran
+run at tt from 5.9 s to 10.5 s (ngspice alone on one core), and six more
+level shifters added 1.3 s, so CI would have run well past 30 minutes. The
+trim now splits the code into three coarse bits of 1, 2 and 4 units at
+u = I/9 and three fine bits taken from an NMOS divider of eight units fed
+by one, which needs 32 PMOS units, 15 NMOS units and 12 switches for the
+same weights, (113 + n) u/8 into SUM. A wider device does not stand in for
+several units: one w=32 PMOS carried 71 nA where 32 units of w=1 carried
+276 nA at the same gate voltage, and a w=32 nf=32 device 102 nA, so every
+ratio is a count of identical w=1 units.
+
+7.2 Unit output conductance against the count ratio
+---------------------------------------------------
+
+The PMOS units' drains first sat on their loads: X at VBG (about 1.3 V)
+for the V-to-I's units and SUM (about 1 V) for the trim's. A w=1 l=16 unit
+at 0.11 uA moves by 1.8 % per volt of drain voltage at tt, so 0.3 to
+0.45 V between X and SUM put the trim's ratio about 0.5 to 0.8 % off its
+counts, which the model could not know.
+Each group of units now has a PMOS cascode on PC, the main amplifier's
+cascode line, so every unit's drain sits one Vsg above PC. With the V-to-I
+held ideally, SUM then agrees with the count ratio within 0.01 % at tt,
+ss_cold and ff_hot, and the model's IBIAS0 lies within 0.12 % of the
+transistors' at every code and corner.
+
+7.3 NMOS switches starved into SUM
+----------------------------------
+
+SUM sits at the sink stacks' gate voltage, 0.9 to 1.1 V. A coarse group
+steered into it through an NMOS switch gated from VH (2.03 V) passed only
+32 nA of its 115 nA unit at tt, so the step from code -25 to -24 fell
+instead of rising. The coarse switches are PMOS devices, each in its own
+n-well on its group's node, turned on by a low gate. The fine groups sink
+current out of SUM, so their NMOS switches pull their own node down and
+still work.
+
+7.4 V-to-I start-up, margin and settling
+----------------------------------------
+
+The first tails of the V-to-I's amplifiers were long-channel stacks on PB
+and NB, whose gate load slowed the reference's start-up by 1 us at tt.
+Short, narrow tails now cost 0.13 us. The second amplifier's Miller
+capacitor gave a right-half-plane zero and only 6 dB of gain margin, and
+three resistor units in series with it (one on the first amplifier) raised
+that to 14 dB and 73 degrees at tt. At ss_cold the output current first
+settled in 27 us, because PI starts near VDD and slews 0.65 V on about
+8 pF of unit gates, so the first amplifier's tail went from IB/2 to IB.
+The V-to-I's own current still peaks 73 % above its final value for about
+3 us during an ss_cold power-up. The sinks' gate line filters it, and
+IBIAS0 overshoots by 5.8 % there (row ``iout_ramp_overshoot``, limit 10 %).
+
+7.5 A pin edge through the cascode's gate
+-----------------------------------------
+
+A 3 V edge in 100 ns on one IBIAS pin reached the sinks' common cascode
+gate NC through the cascode's gate-drain capacitance and moved it by
+20 mV, which moved the other outputs by 6.6 %. NC now has 11 pF of MIM
+capacitance, and the cascodes are w=4 l=2. The same edge moves IBIAS1 by
+0.16 % at most (row ``iout_isolation_current``).
+
+7.6 An opened pin dips the other outputs
+----------------------------------------
+
+When a running pin is opened, its stack leaves saturation and draws its
+channel charge, about 0.3 pC, from SUM, which dips by about 11 mV. The
+other outputs fall by 8.5 % and recover within 0.5 % in about 5 us. More
+capacitance on SUM (100 pF) still left 2 %, and a filter on each output's
+gate would break the settling row. A pin left open has no effect once
+settled (0.002 % on IBIAS1), which row ``iout_isolation_current`` judges,
+and the datasheet states the dip (section 10.6). A keeper that holds a
+starved pin near its stack's foot was sketched and not built.
+
+7.7 A client powered before the reference
+-----------------------------------------
+
+The first top_tran with the client diodes read an IBIAS0 peak 1546 % over
+its final value, because the clients' supplies stood at 3.3 V from time
+zero and charged the pins through their diodes while VDD ramped. In a
+transient the clients' supplies now rise with VDD's 10 us ramp, and they
+hold their DC value for operating points.

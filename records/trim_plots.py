@@ -51,7 +51,7 @@ def save(figure, name):
 def codes(run, label):
     figure, (whole, steps) = plt.subplots(1, 2, figsize=(WIDTH_IN, HEIGHT_IN))
     for corner in CORNERS:
-        measured = post.code_sweep(folder_of(run, "model", corner) / "top_codes.raw")
+        measured = post.code_sweep(folder_of(run, "model_codes", corner) / "top_codes.raw")
         whole.plot(measured.codes, measured.volts, color=COLOURS[corner], label=corner)
         steps.plot(measured.codes[1:], measured.steps * 1e3, color=COLOURS[corner], label=corner)
     for level in (1.140, 1.200, 1.260):
@@ -61,7 +61,7 @@ def codes(run, label):
     steps.axhline(1.2, color="0.6", lw=0.6, ls="--")
     steps.axhline(0.3, color="0.6", lw=0.6, ls="--")
     whole.legend()
-    caption(whole, f"model bench's code sweep at each corner, {label}")
+    caption(whole, f"model_codes at each corner, {label}")
     save(figure, "trim_codes.png")
 
 

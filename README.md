@@ -56,12 +56,25 @@ corner. The datasheet is `doc/datasheet.rst`.
                   └──────┬───────────┘
     VSS ─────────────────┴────────────────────────────────────────────────────────────────
 
+    Current output
+                     ┌───────────────┐  PI  ┌──────────────────┐  SUM  ┌──────────────┐
+    VBG, A ─────────►│ vtoi          ├─────►│ itrim            ├──────►│ isink        ├──► IBIAS0..IBIAS3
+    PB, NB ─────────►│ X held at VBG,│◄──X──┤ 9 MP units, 15   │       │ SUM/2 a pin, │    (sinks to VSS)
+                     │ Y at VA, R_F, │      │ fixed, 3 coarse  │  PB ─►│ cascoded     │
+                     │ R_X           │  PC ►│ and 3 fine bits  │       └──────────────┘
+                     └───────────────┘      └────────▲─────────┘
+                                                     │ IS0..IS5, ISB0..ISB5
+                                            ┌────────┴─────────┐
+                                    VDDL ──►│ shifter x6       │◄── ITRIM0..ITRIM5
+                                      VH ──►│ VDDL to VH       │
+                                            └──────────────────┘
+
 The cells are hand-written SPICE subcircuits in `ip/`, except `rnet.sp` and
 `string.sp`, which `ip/resistors.py` writes, and `tree.sp`, which
 `ip/tree.py` writes. The top `ip/ankor.sp` wires them with estimated wire
 loads for the routing between cells. The cells marked drawn have a Magic
-script each in `layout/`. The follower, the rail, the string, the tree and
-the shifters are not drawn yet.
+script each in `layout/`. The follower, the rail, the string, the tree, the
+shifters and the current output are not drawn yet.
 
 The top subcircuit `ankor` has the pins below.
 
@@ -72,12 +85,14 @@ The top subcircuit `ankor` has the pins below.
 | VREF | output | 1.2 V reference, for MOS gates only (no DC load) |
 | VDDL | supply | logic supply of the code pins, 1.62 to 1.98 V, or 0 V while absent |
 | TRIM0 to TRIM6 | inputs at VDDL levels | trim code, two's complement, TRIM6 the sign; code 0 is the untrimmed tap, a positive code raises VREF by about 1.09 mV a step |
+| IBIAS0 to IBIAS3 | outputs, current sinks to VSS | 1.000 uA each once trimmed, for any pin voltage from 0.5 V to VDD; a pin may be left open |
+| ITRIM0 to ITRIM5 | inputs at VDDL levels | current code, two's complement, ITRIM5 the sign; code 0 is untrimmed, a positive code raises the current by 1/145 of its untrimmed value a step |
 
 The table lists each cell with its ports.
 
 | Cell | Ports | Content |
 |---|---|---|
-| ankor | VDD VSS VREF VDDL TRIM0..TRIM6 | top level |
+| ankor | VDD VSS VREF IBIAS0..IBIAS3 VDDL TRIM0..TRIM6 ITRIM0..ITRIM5 | top level |
 | bias | VDD VSS PB PC NB NC | Vgs/R reference on 700 kOhm of res_xhigh_po_0p35, 1 uA, NB leg at 2 IB, PC leg, wide-swing NC leg |
 | startup | VDD VSS PB VG NB VBG START | 4 MOhm feed, PB wake limited to about 1 uA, VG lift that stops once 0.95 VBG passes a threshold, series release on NB and 0.95 VBG |
 | amp | VDD VSS INP INN OUT PB PC NB NC START | PMOS-input folded cascode, NB-limited START pull on the mirror gate, two 30 x 27.5 um MIM units to VSS (3.3 pF) |
@@ -87,7 +102,10 @@ The table lists each cell with its ports.
 | rnet | VBG A B EB VSS | R1 = R2 = 10.234 R3 of res_high_po_1p41 (units of l = 46 um, trims split at the row's ends), Rp of 20 res_high_po_0p35 units of l = 202 um from A and from B |
 | string | VBG T0..T127 VSS | 52 long units below T0, 127 res_high_po_5p73 fine units of l = 8.31 um, one unit and a segment above T127, about 2 uA |
 | tree | T0..T127 S0..S6 SB0..SB6 VREF VSS | binary tree of 254 native NMOS switches, w=4 l=1 |
-| shifter | VDD VH VDDL VSS IN OUT OUTB | VDDL-to-VDD latch with a defined low side and two VDDL inverters ahead of it, outputs swinging to VH, one per code bit |
+| shifter | VDD VH VDDL VSS IN OUT OUTB | VDDL-to-VDD latch with a defined low side and two VDDL inverters ahead of it, outputs swinging to VH, one per code bit of either code |
+| vtoi | VDD VSS VBG A PB NB PI X | I = VBG/R_F + (VBG - VA)/R_X, R_F 13 and R_X 27 units of res_high_po_0p35 (l = 120.6 um); native-input amplifier holding X at VBG through PI, PMOS-input amplifier gated from A holding Y at VA |
+| itrim | VDD VSS PI PC X S0..S5 SB0..SB5 SUM | identical w=1 l=16 PMOS units on PI under PC cascodes: 9 into X, 15 fixed into SUM, coarse groups of 1, 2 and 4 switched by PMOS pairs, one into an eight-unit NMOS divider whose groups of 1, 2 and 4 leave SUM while their bit is low |
+| isink | VDD VSS PB SUM IBIAS0..IBIAS3 | two reference and four output units, each a stack of three w=24 l=20 NMOS under a w=4 l=2 cascode, wide-swing cascode bias on one PB unit, 11 pF on it |
 
 ## 2. Results
 
