@@ -174,37 +174,32 @@ def noise(path):
     print(f"noise_sum_uvrms = {sum(volts ** 2 for volts in blocks.values()) ** 0.5 * 1e6:.3f}")
 
 
-def code_sweep(path):
-    """VREF at every code from a transient that writes v(vref), v(trim0) to v(trim6) and the start-up node."""
+def _swept(path, what, pin, bits):
+    """The vector ending in `what` at each code held on the pins named `pin`, with the start-up off."""
     plot = rawfile.last_plot(path)
     starts = [values for name, values in plot.vectors.items() if name.endswith(".start)")]
     if len(starts) != 1:
         raise measure.MeasureError("the sweep holds no single start-up node")
     if starts[0].real[-1] > STARTUP_OFF_V:
         raise measure.MeasureError("the start-up is still on at the sweep's end")
-    pins = [plot[f"v(trim{bit})"].real for bit in range(trim.BITS)]
+    found = [values for name, values in plot.vectors.items() if name.endswith(what)]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the sweep holds no single vector {what}")
+    pins = [plot[f"v({pin}{bit})"].real for bit in range(bits)]
     try:
-        return trim.from_waveforms(plot["time"].real, plot["v(vref)"].real, pins)
+        return trim.from_waveforms(plot["time"].real, found[0].real, pins)
     except trim.TrimError as error:
         raise measure.MeasureError(str(error)) from None
+
+
+def code_sweep(path):
+    """VREF at every code from a transient that writes v(vref), v(trim0) to v(trim6) and the start-up node."""
+    return _swept(path, "v(vref)", "trim", trim.BITS)
 
 
 def current_sweep(path):
     """IBIAS0 at every current code from a transient that writes IBIAS0, v(itrim0) to v(itrim5) and the start-up node."""
-    plot = rawfile.last_plot(path)
-    starts = [values for name, values in plot.vectors.items() if name.endswith(".start)")]
-    if len(starts) != 1:
-        raise measure.MeasureError("the sweep holds no single start-up node")
-    if starts[0].real[-1] > STARTUP_OFF_V:
-        raise measure.MeasureError("the start-up is still on at the sweep's end")
-    currents = [values for name, values in plot.vectors.items() if name.endswith("vout0)")]
-    if len(currents) != 1:
-        raise measure.MeasureError("the sweep holds no single IBIAS0 current")
-    pins = [plot[f"v(itrim{bit})"].real for bit in range(trim.CURRENT_BITS)]
-    try:
-        return trim.from_waveforms(plot["time"].real, currents[0].real, pins)
-    except trim.TrimError as error:
-        raise measure.MeasureError(str(error)) from None
+    return _swept(path, "vout0)", "itrim", trim.CURRENT_BITS)
 
 
 def codes(path):

@@ -104,6 +104,11 @@ def unit_law(runner, length):
     return {"temperatures": temperatures.tolist(), "unit_ohm": ohms[:, 0].tolist()}
 
 
+def write_sweep(path, measured):
+    """A sweep of every code as the two columns that trim.read_sweep reads, for the datasheet's curves."""
+    np.savetxt(path, np.column_stack([measured.codes, measured.volts]), fmt=["%d", "%.9e"])
+
+
 def pwl(temperatures, values):
     pairs = ", ".join(f"{t:g}, {v:.9g}" for t, v in zip(temperatures, values))
     return f"pwl(temper, {pairs})"
@@ -215,6 +220,7 @@ def current_output(runner, design, data, celsius):
     print(f"vtoi_share_pct = {100 * (point.vbg - point.a) / (current.rx_units * laws.current(celsius)) / i_vi:.3f}")
 
     measured = current_sweep(runner)
+    write_sweep(runner.folder / "current_sweep.txt", measured)
     lowest, highest = trim.limits(trim.CURRENT_BITS)
     if measured.codes.size != highest - lowest + 1:
         raise BenchError(f"the current code sweep gave {measured.codes.size} codes, not {highest - lowest + 1}")
@@ -233,6 +239,19 @@ def current_output(runner, design, data, celsius):
     print(f"iout_model_err_pct = {abs(error[worst]):.4f}")
 
 
+def first_laws(runner, design, temperatures):
+    """Resistor and PNP laws, the core's levels with no offset, and the feedback factor at the corner."""
+    celsius = runner.temperature
+    resistor = resistor_law(runner, model.lengths_of(ROOT))
+    pnp = pnp_law(runner)
+    data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
+            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
+    first = model.parameters_from(data)
+    levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(list(temperatures) + [celsius]))}
+    beta, _, _ = model.feedback(design, first, levels[celsius])
+    return data, levels, beta
+
+
 def main(argv):
     if argv[:1] == ["current"]:
         return main_current()
@@ -245,17 +264,8 @@ def main(argv):
     runner = Runner()
     design = model.design_of(ROOT)
     celsius = runner.temperature
-
-    # Laws, then the levels with no offset
-    resistor = resistor_law(runner, model.lengths_of(ROOT))
-    pnp = pnp_law(runner)
-    data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
-            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
-    first = model.parameters_from(data)
-    levels = {t: model.solve(design, first, t, offset=0.0)
-              for t in sorted(set(AMPLIFIER_GRID + MISMATCH_GRID + [celsius]))}
+    data, levels, beta = first_laws(runner, design, AMPLIFIER_GRID + MISMATCH_GRID)
     at_corner = levels[celsius]
-    beta, _, _ = model.feedback(design, first, at_corner)
 
     # Amplifier, PNP noise at the solved currents, block mismatch
     data["amplifier"], loop, amplifier_noise = amplifier_law(runner, levels, beta)
@@ -307,6 +317,7 @@ def main(argv):
     if mode not in (None, "codes"):
         return
     measured = code_sweep(runner)
+    write_sweep(runner.folder / "code_sweep.txt", measured)
     if measured.codes.size != trim.TAPS:
         raise BenchError(f"the code sweep gave {measured.codes.size} codes, not {trim.TAPS}")
     post.code_figures(measured)
@@ -319,16 +330,9 @@ def main(argv):
 def main_current():
     runner = Runner()
     design = model.design_of(ROOT)
-    celsius = runner.temperature
-    resistor = resistor_law(runner, model.lengths_of(ROOT))
-    pnp = pnp_law(runner)
-    data = {"corner": runner.corner, "temperature": celsius, "pnp": pnp, "resistor": resistor,
-            "amplifier": {"temperatures": [-40.0, 125.0], "offset": [0.0, 0.0], "gain_db": 0.0}}
-    first = model.parameters_from(data)
-    levels = {t: model.solve(design, first, t, offset=0.0) for t in sorted(set(AMPLIFIER_GRID + [celsius]))}
-    beta, _, _ = model.feedback(design, first, levels[celsius])
+    data, levels, beta = first_laws(runner, design, AMPLIFIER_GRID)
     data["amplifier"], _, _ = amplifier_law(runner, levels, beta)
-    current_output(runner, design, data, celsius)
+    current_output(runner, design, data, runner.temperature)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
 # runner.py  decks of the command benches and their runs
 # -----------------------------------------------------------------------------
+import copy
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -91,26 +93,78 @@ def string_instance(name, top, prefix, bottom="0"):
     return rows + [f"+ {bottom} string"]
 
 
-def code_sweep(runner):
-    """VREF of the whole reference at every code, driven through its pins, as top_codes runs it."""
-    text = (ROOT / "bench/top_codes.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in text if not line.lower().startswith(".include"))
-    runner.run("codes", runner.deck("codes", {}, top_cells(), body=body))
+# -----------------------------------------------------------------------------
+# Codes through the pins
+# -----------------------------------------------------------------------------
+# A 60 us power-up at the first code, then each code held in turn, with the
+# 5 ns edges of a logic cell behind 1 kOhm
+POWER_UP_S = 60e-6
+EDGE_S = 5e-9
+
+# Holds of a sweep of every code: VREF settles through the string's own
+# resistance in 5 us, the sinks' gate line in about 10 us
+VREF_HOLD_S = 5e-6
+CURRENT_HOLD_S = 10e-6
+
+
+def pin_sources(codes, level, bits, prefix, slots, hold):
+    """PWL sources on the code pins that hold each code in turn, the last one to the end."""
+    codes = list(codes) + [codes[-1]] * (slots - len(codes))
+    changes = [POWER_UP_S + hold * index for index in range(slots - 1)]
+    lines = []
+    for bit in range(bits):
+        levels = [trim.pin_levels(code, bits)[bit] * level for code in codes]
+        points = [(0.0, levels[0])]
+        for time, before, after in zip(changes, levels, levels[1:]):
+            points += [(time, before), (time + EDGE_S, after)]
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl("
+                     + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")")
+    return lines
+
+
+def read_windows(runner, codes, current_codes, hold, celsius):
+    """VREF and IBIAS0 at each code of a window each, read through the pins in one run of bench/trim_window.sp."""
+    slots = max(len(codes), len(current_codes))
+    lines = pin_sources(codes, runner.vddl, trim.BITS, "bit", slots, hold)
+    lines += pin_sources(current_codes, runner.vddl, trim.CURRENT_BITS, "ibit", slots, hold)
+    body = (ROOT / "bench/trim_window.sp").read_text()
+    params = {"trim_temp": celsius, "stop_time": POWER_UP_S + hold * (slots - 1)}
+    runner.run("window", runner.deck("window", params, top_cells() + lines, body=body),
+               tag=f"window_{codes[0]}_{codes[-1]}_{current_codes[0]}_{current_codes[-1]}")
+    path = runner.folder / "trim_window.raw"
     try:
-        return post.code_sweep(runner.folder / "top_codes.raw")
+        return post.code_sweep(path), post.current_sweep(path)
     except (rawfile.RawFileError, measure.MeasureError) as error:
-        raise BenchError(f"the code sweep: {error}") from None
+        raise BenchError(f"the window of codes: {error}") from None
+
+
+def _halves(runner, codes, read):
+    """Two halves of a sweep of every code, run at once in folders of their own, as one sweep."""
+    def one(index):
+        half = copy.copy(runner)
+        half.folder = runner.folder / f"half{index}"
+        half.folder.mkdir(exist_ok=True)
+        return read(half, codes[index * len(codes) // 2:(index + 1) * len(codes) // 2])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.map(one, (0, 1))
+    return trim.sweep(list(first.codes) + list(second.codes), list(first.volts) + list(second.volts))
+
+
+def code_sweep(runner):
+    """VREF of the whole reference at every code, driven through its pins at the current code 0."""
+    def read(half, codes):
+        return read_windows(half, codes, [0], VREF_HOLD_S, runner.temperature)[0]
+
+    return _halves(runner, trim.codes(), read)
 
 
 def current_sweep(runner):
-    """IBIAS0 of the whole reference at every current code, driven through its pins, as top_icodes runs it."""
-    text = (ROOT / "bench/top_icodes.sp").read_text().splitlines()[1:]
-    body = "\n".join(line for line in text if not line.lower().startswith(".include"))
-    runner.run("icodes", runner.deck("icodes", {}, top_cells(), body=body))
-    try:
-        return post.current_sweep(runner.folder / "top_icodes.raw")
-    except (rawfile.RawFileError, measure.MeasureError) as error:
-        raise BenchError(f"the current code sweep: {error}") from None
+    """IBIAS0 of the whole reference at every current code, driven through its pins at the VREF code 0."""
+    def read(half, codes):
+        return read_windows(half, [0], codes, CURRENT_HOLD_S, runner.temperature)[1]
+
+    return _halves(runner, trim.codes(trim.CURRENT_BITS), read)
 
 
 def top_cells():

@@ -20,21 +20,19 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import measure, post, rawfile, trim  # noqa: E402
-from runner import BenchError, Runner, top_cells  # noqa: E402
+from ankor import rawfile, trim  # noqa: E402
+from runner import BenchError, Runner, read_windows, top_cells  # noqa: E402
 
 TRIM_CELSIUS = 27.0
 NOMINAL_V = 1.2
 STARTUP_OFF_V = 0.1
 
 # Search: a nominal step for the first guess, nine codes a window, each
-# held 10 us after a 60 us power-up at the window's first code. The sinks'
-# gate line settles slower than VREF after a current code change.
+# held 10 us after the window's power-up. The sinks' gate line settles
+# slower than VREF after a current code change.
 STEP_V = 1.09e-3
 HALF_WINDOW = 4
-POWER_UP_S = 60e-6
 HOLD_S = 10e-6
-EDGE_S = 5e-9
 
 # The window and the curve are runs of one sample, so at 27 C they must
 # agree within a fifth of a step. Two samples differ by about 10 mV.
@@ -71,37 +69,6 @@ def current_target():
     return value
 
 
-def pin_sources(codes, level, bits, prefix, slots):
-    """PWL sources on the code pins that hold each code in turn, the last one to the end."""
-    codes = list(codes) + [codes[-1]] * (slots - len(codes))
-    changes = [POWER_UP_S + HOLD_S * index for index in range(slots - 1)]
-    lines = []
-    for bit in range(bits):
-        levels = [trim.pin_levels(code, bits)[bit] * level for code in codes]
-        points = [(0.0, levels[0])]
-        for time, before, after in zip(changes, levels, levels[1:]):
-            points += [(time, before), (time + EDGE_S, after)]
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl("
-                     + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")")
-    return lines
-
-
-def read_windows(runner, codes, current_codes):
-    """VREF and IBIAS0 at each code of a window each, read through the pins in one run."""
-    slots = max(len(codes), len(current_codes))
-    lines = pin_sources(codes, runner.vddl, trim.BITS, "bit", slots)
-    lines += pin_sources(current_codes, runner.vddl, trim.CURRENT_BITS, "ibit", slots)
-    body = (ROOT / "bench/trim_window.sp").read_text()
-    params = {"trim_temp": TRIM_CELSIUS, "stop_time": POWER_UP_S + HOLD_S * (slots - 1)}
-    runner.run("window", runner.deck("window", params, top_cells() + lines, body=body),
-               tag=f"window_{codes[0]}_{codes[-1]}_{current_codes[0]}_{current_codes[-1]}")
-    path = runner.folder / "trim_window.raw"
-    try:
-        return post.code_sweep(path), post.current_sweep(path)
-    except (rawfile.RawFileError, measure.MeasureError) as error:
-        raise BenchError(f"the window of codes: {error}") from None
-
-
 def curve(runner, code, current_code):
     body = (ROOT / "bench/trim_curve.sp").read_text()
     params = {"code": code, "icode": current_code, "curve_time": CURVE_S, "read_from": CURVE_S - 10e-6}
@@ -123,13 +90,13 @@ def main():
     aim = target()
 
     current_aim = current_target()
-    first, first_current = read_windows(runner, [0], [0])
+    first, first_current = read_windows(runner, [0], [0], HOLD_S, TRIM_CELSIUS)
     untrimmed, current_untrimmed = first.at(0), first_current.at(0)
     guess = trim.predicted_code(untrimmed, aim, STEP_V)
     current_guess = trim.predicted_code(current_untrimmed / NOMINAL_A, current_aim / NOMINAL_A, CURRENT_STEP,
                                         trim.CURRENT_BITS)
     (code, measured), (current_code, current_measured) = trim.search_pair(
-        lambda codes, current_codes: read_windows(runner, codes, current_codes),
+        lambda codes, current_codes: read_windows(runner, codes, current_codes, HOLD_S, TRIM_CELSIUS),
         trim.Search(aim, guess, HALF_WINDOW), trim.Search(current_aim, current_guess, HALF_WINDOW, trim.CURRENT_BITS))
 
     temperatures, volts, currents = curve(runner, code, current_code)

@@ -774,9 +774,10 @@ below a step.
 
 The trim bench runs the search through the pins at 27 C. It reads the
 untrimmed VREF at code 0, guesses the code from a nominal step of
-1.09 mV, reads the nine codes around the guess in one power-up, and keeps
-the code nearest the target. A nearest code on the window's edge moves the
-window. The trimmed reference is then powered up at -40, -10, 27, 45, 70,
+1.09 mV, reads the nine codes around the guess in one power-up, each held
+10 us, and keeps the code nearest the target. A nearest code on the
+window's edge moves the window. The current code's search (section 10.4)
+reads its own window in the same power-ups. The trimmed reference is then powered up at -40, -10, 27, 45, 70,
 100 and 125 C, and row ``trimmed`` is the largest distance of those seven
 points from 1.200 V. The 27 C point must agree with the window's reading
 of the same code within 0.2 mV, or the bench stops.
@@ -1482,6 +1483,9 @@ again.
    * - Trim target (``ankor/trim_target.json``)
      - ``make trim-target``
      - 1.202034 V, written at commit 5665de3 with local changes
+   * - Current trim target (``ankor/itrim_target.json``)
+     - ``make itrim-target``
+     - 1.005195 uA, written at commit d9eec3c
    * - Datasheet curves of sections 5, 7, 8 and 9
      - ``make datasheet``
      - commit 5509ad3, extracted, 26 minutes, sections 7 to 9 (top_tc,

@@ -22,7 +22,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import post, rawfile  # noqa: E402
+from ankor import rawfile, trim  # noqa: E402
 from record import commit  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -48,24 +48,34 @@ def save(figure, name):
     plt.close(figure)
 
 
-def codes(run, label):
+def sweep_figure(sweeps, scale, unit, name, limits, steps_band, relative, note):
+    """A sweep of every code at each corner, and its steps, in two panels."""
     figure, (whole, steps) = plt.subplots(1, 2, figsize=(WIDTH_IN, HEIGHT_IN))
-    for corner in CORNERS:
-        measured = post.code_sweep(folder_of(run, "model_codes", corner) / "top_codes.raw")
-        whole.plot(measured.codes, measured.volts, color=COLOURS[corner], label=corner)
-        steps.plot(measured.codes[1:], measured.steps * 1e3, color=COLOURS[corner], label=corner)
-    for level in (1.140, 1.200, 1.260):
+    for corner, measured in sweeps.items():
+        step = 100 * measured.steps / measured.volts[:-1] if relative else measured.steps * scale
+        whole.plot(measured.codes, measured.volts * scale, color=COLOURS[corner], label=corner)
+        steps.plot(measured.codes[1:], step, color=COLOURS[corner], label=corner)
+    for level in limits:
         whole.axhline(level, color="0.6", lw=0.6, ls="--")
-    whole.set(xlabel="Code", ylabel="VREF (V)", title="VREF against code")
-    steps.set(xlabel="Code", ylabel="Step (mV)", title="Step from the code below", ylim=(0, 1.4))
-    steps.axhline(1.2, color="0.6", lw=0.6, ls="--")
-    steps.axhline(0.3, color="0.6", lw=0.6, ls="--")
+    for level in steps_band:
+        steps.axhline(level, color="0.6", lw=0.6, ls="--")
+    whole.set(xlabel="Code", ylabel=f"{name} ({unit})", title=f"{name} against code")
+    steps.set(xlabel="Code", ylabel="Step (%)" if relative else "Step (mV)", title="Step from the code below",
+              ylim=(0, 1.1 * max(steps_band)))
     whole.legend()
-    caption(whole, f"model_codes at each corner, {label}")
+    caption(whole, note)
+    return figure
+
+
+def codes(run, label):
+    sweeps = {corner: trim.read_sweep(folder_of(run, "model_codes", corner) / "code_sweep.txt") for corner in CORNERS}
+    figure = sweep_figure(sweeps, 1.0, "V", "VREF", (1.140, 1.200, 1.260), (0.3, 1.2), False,
+                          f"model_codes at each corner, {label}")
     save(figure, "trim_codes.png")
 
 
-def samples(run, label):
+def trimmed_figure(run, errors, band, ylabel, title, legend, note, name):
+    """Trimmed curves of the samples at tt (thin) and the nominal corners; errors(plot) gives the curves."""
     folders = sorted((run / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise SystemExit("trim_plots.py: the run holds no trim samples at tt")
@@ -73,20 +83,24 @@ def samples(run, label):
     worst = 0.0
     for folder in folders:
         plot = rawfile.last_plot(folder / "trim_curve.raw")
-        error = (plot["vref_v"].real - 1.2) * 1e3
-        worst = max(worst, float(np.max(np.abs(error))))
-        axes.plot(plot["temperature"].real, error, color="tab:green", lw=0.8, alpha=0.6)
+        for error in errors(plot):
+            worst = max(worst, float(np.max(np.abs(error))))
+            axes.plot(plot["temperature"].real, error, color="tab:green", lw=0.6, alpha=0.5)
     for corner in CORNERS:
         plot = rawfile.last_plot(folder_of(run, "trim", corner) / "trim_curve.raw")
-        axes.plot(plot["temperature"].real, (plot["vref_v"].real - 1.2) * 1e3, color=COLOURS[corner], lw=2,
-                  label=f"{corner}, nominal")
-    for level in (-6, 6):
+        axes.plot(plot["temperature"].real, errors(plot)[0], color=COLOURS[corner], lw=2, label=f"{corner}, {legend}")
+    for level in band:
         axes.axhline(level, color="0.6", lw=0.6, ls="--")
-    axes.set(xlabel="Temperature (C)", ylabel="VREF - 1.200 V (mV)",
-             title=f"Trimmed at 27 C: {len(folders)} samples at tt (thin), worst {worst:.2f} mV")
+    axes.set(xlabel="Temperature (C)", ylabel=ylabel, title=title.format(count=len(folders), worst=worst))
     axes.legend()
-    caption(axes, f"bench trim, {len(folders)} samples at tt and nominal at each corner, {label}")
-    save(figure, "trimmed_samples.png")
+    caption(axes, f"bench trim, {len(folders)} samples at tt and nominal at each corner, {note}")
+    save(figure, name)
+
+
+def samples(run, label):
+    trimmed_figure(run, lambda plot: [(plot["vref_v"].real - 1.2) * 1e3], (-6, 6), "VREF - 1.200 V (mV)",
+                   "Trimmed at 27 C: {count} samples at tt (thin), worst {worst:.2f} mV", "nominal", label,
+                   "trimmed_samples.png")
 
 
 def ramps(run, label):
@@ -108,47 +122,20 @@ def ramps(run, label):
 
 
 def current_codes(run, label):
-    figure, (whole, steps) = plt.subplots(1, 2, figsize=(WIDTH_IN, HEIGHT_IN))
-    for corner in CORNERS:
-        measured = post.current_sweep(folder_of(run, "model_iout", corner) / "top_icodes.raw")
-        whole.plot(measured.codes, measured.volts * 1e6, color=COLOURS[corner], label=corner)
-        steps.plot(measured.codes[1:], 100 * measured.steps / measured.volts[:-1], color=COLOURS[corner],
-                   label=corner)
-    for level in (0.95, 1.0, 1.05):
-        whole.axhline(level, color="0.6", lw=0.6, ls="--")
-    whole.set(xlabel="Current code", ylabel="IBIAS0 (uA)", title="IBIAS0 against code")
-    steps.set(xlabel="Current code", ylabel="Step (%)", title="Step from the code below", ylim=(0, 1.1))
-    steps.axhline(1.0, color="0.6", lw=0.6, ls="--")
-    steps.axhline(0.2, color="0.6", lw=0.6, ls="--")
-    whole.legend()
-    caption(whole, f"model_iout at each corner, {label}")
+    sweeps = {corner: trim.read_sweep(folder_of(run, "model_iout", corner) / "current_sweep.txt")
+              for corner in CORNERS}
+    figure = sweep_figure(sweeps, 1e6, "uA", "IBIAS0", (0.95, 1.0, 1.05), (0.2, 1.0), True,
+                          f"model_iout at each corner, {label}")
     save(figure, "iout_codes.png")
 
 
 def current_trimmed(run, label):
-    folders = sorted((run / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not folders:
-        raise SystemExit("trim_plots.py: the run holds no trim samples at tt")
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
-    worst = 0.0
-    for folder in folders:
-        plot = rawfile.last_plot(folder / "trim_curve.raw")
-        for output in range(4):
-            error = 100 * (plot[f"ibias{output}_a"].real / 1e-6 - 1)
-            worst = max(worst, float(np.max(np.abs(error))))
-            axes.plot(plot["temperature"].real, error, color="tab:green", lw=0.6, alpha=0.4)
-    for corner in CORNERS:
-        plot = rawfile.last_plot(folder_of(run, "trim", corner) / "trim_curve.raw")
-        axes.plot(plot["temperature"].real, 100 * (plot["ibias0_a"].real / 1e-6 - 1), color=COLOURS[corner],
-                  lw=2, label=f"{corner}, nominal, IBIAS0")
-    for level in (-3, 3):
-        axes.axhline(level, color="0.6", lw=0.6, ls="--")
-    axes.set(xlabel="Temperature (C)", ylabel="IBIAS / 1.000 uA - 1 (%)",
-             title=f"Current trimmed at 27 C: every output of {len(folders)} samples at tt (thin), "
-                   f"worst {worst:.2f} %")
-    axes.legend()
-    caption(axes, f"bench trim, {len(folders)} samples at tt and nominal at each corner, {label}")
-    save(figure, "iout_trimmed.png")
+    def errors(plot):
+        return [100 * (plot[f"ibias{output}_a"].real / 1e-6 - 1) for output in range(4)]
+
+    trimmed_figure(run, errors, (-3, 3), "IBIAS / 1.000 uA - 1 (%)",
+                   "Current trimmed at 27 C: every output of {count} samples at tt (thin), worst {worst:.2f} %",
+                   "nominal, IBIAS0", label, "iout_trimmed.png")
 
 
 def current_compliance(run, label):

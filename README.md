@@ -270,7 +270,8 @@ The commands below serve the project.
 | `make model-sweep` | runs bench trim at every corner and on its 30 samples, then the model bench with 300 block samples at every corner, takes 10,000 dice at each corner through the same trim search on the model and writes `doc/model_sweep.rst` (about 105 minutes) |
 | `make datasheet` | reruns the two records above and the top benches, and draws the datasheet's curves into `doc/` |
 | `make trim-target` | runs the model bench at tt and writes the trim target into `ankor/trim_target.json` |
-| `make trim-plots` | draws VREF against code, the trimmed samples and the supply ramps into `doc/` from the last `signoff run` of `signoff/ankor.toml` |
+| `make itrim-target` | runs bench model_iout at tt and writes the current trim target into `ankor/itrim_target.json` |
+| `make trim-plots` | draws VREF and IBIAS0 against their codes, the trimmed samples of both, the supply ramps and IBIAS0 against its pin voltage into `doc/` from the last `signoff run` of `signoff/ankor.toml` |
 | `make plots` | writes the layout pictures and the slowest start-up waveform into `doc/` |
 | `make gmid` | sweeps the gm/ID tables in `gmid/` |
 
@@ -288,9 +289,9 @@ The folders hold the following.
 |---|---|
 | `ip/` | the cells and the top level |
 | `layout/` | one Magic script for each drawn cell, and the picture script |
-| `bench/` | ngspice testbenches, and the command benches (model, trim, noise) with their decks |
+| `bench/` | ngspice testbenches, and the command benches (model, trim, noise) with their decks; `code_pins.sp` holds the code pins and the bias-tree clients that every bench puts on the IBIAS pins |
 | `records/` | the scripts that make the records and pictures in `doc/` |
-| `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts, the error model, the trim code law and search, the trim target |
+| `ankor/` | raw-file reader, box-method coefficient, spread statistics, bench post scripts, the error model, the trim code law and search, the two trim targets |
 | `gmid/` | gm/ID tables of the 5 V devices and their sweep |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
