@@ -8,7 +8,7 @@ Ankor 1.2 V bandgap voltage reference, SKY130
 Ankor is a trimmable 1.2 V bandgap voltage reference IP for
 power-management chips on the sky130A PDK. It runs from a 2.7 to 3.6 V
 supply over -40 to 125 C, drives a 10 pF MOS gate load at VREF and draws
-20.5 uA at tt. It powers up untrimmed within 36 mV of 3-sigma mismatch
+26.6 uA at tt with its current output running. It powers up untrimmed within 36 mV of 3-sigma mismatch
 spread plus 20 mV of corner shift around 1.200 V. One trim code on seven
 pins, found once at 27 C, then holds VREF within 6 mV of 1.200 V from -40
 to 125 C.
@@ -94,15 +94,18 @@ cells, the string, the tree and the shifters among them, as schematics.
 *Schematic* figures have every cell as a schematic. *Model* figures come
 from the error model (``ankor/model.py``), whose parameters are block
 simulations at the same corner. Unless a table says otherwise, a figure is
-extracted and comes from the CI run of commit 1e0518e (``bash .ci/run`` in
-a clean clone with an empty HOME, 2026-12-25), read from that run's
+extracted and comes from the CI run of commit b81bf03 (``bash .ci/run`` in
+a clean clone with an empty HOME, 2026-12-26), read from that run's
 ``build/signoff/ankor/spec/values.csv`` or, where no row holds it, from the
 bench's log in the same run folder. signoff labels every figure of that
 file "schematic", because the top level is a schematic, and each run's
 ``cells.spice`` shows amp, pnp_array and rnet as extracted by Magic.
 
 Every figure is untrimmed, at code 0 with the code pins driven from VDDL,
-unless it names a code or a trim.
+unless it names a code or a trim. The current output runs in every run at
+its code 0, each IBIAS pin feeding a bias tree's PMOS diode. Figures that
+the current output did not move are quoted from the CI run of commit
+1e0518e before it where a section says so.
 
 2. Pins
 =======
@@ -225,7 +228,7 @@ rows marked stretch gate nothing.
      - 1144 to 1256
      - 1181.6 to 1221.2
      - 1179.6 to 1219.1
-     - 1175.2 to 1216.9
+     - 1175.1 to 1217.0
    * - Output sigma under mismatch, 30 samples (mV)
      - at most 12
      - 6.60
@@ -239,61 +242,61 @@ rows marked stretch gate nothing.
    * - PSRR at DC (dB)
      - at least 45
      - 81.7
-     - 80.0
-     - 65.7
+     - 80.1
+     - 65.8
    * - PSRR at 100 kHz (dB), stretch
      - at least 30
-     - 45.9
-     - 36.6
-     - 45.6
+     - 46.2
+     - 36.7
+     - 45.3
    * - Loop phase margin (deg)
      - at least 55
-     - 81.5
      - 81.6
-     - 81.4
+     - 81.7
+     - 81.6
    * - Start-up and settling to 1 % after a 10 us ramp (us)
      - at most 50
-     - 18.7
-     - 17.9
-     - 22.4
+     - 19.0
+     - 18.1
+     - 22.6
    * - The same with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and
        3.6 V, slowest of eight (us)
      - at most 50
-     - 27.4
-     - 30.5
-     - 24.1
+     - 27.6
+     - 30.8
+     - 24.3
    * - VREF over its final value after a 1 us, 10 us and 1 ms ramp,
        largest of three (mV)
      - at most 60
      - 0.16
-     - 0.37
+     - 0.55
      - 0.08
    * - Settling to 1 % after the ramp's end, slowest of three (us)
      - at most 50
      - 14.2
-     - 11.4
-     - 17.2
+     - 11.6
+     - 17.4
    * - VREF's largest distance from its settled value through 2.7 to
        3.6 V supply edges of 1 us, both directions (mV)
      - at most 10
-     - 3.12
-     - 3.45
-     - 5.43
+     - 4.60
+     - 5.59
+     - 6.99
    * - The same with 10 us edges (mV)
      - at most 10
      - 1.59
-     - 1.76
+     - 1.75
      - 1.91
    * - Supply current (uA)
      - at most 40
-     - 20.50
+     - 26.56
      -
      -
    * - Output noise, 10 Hz to 100 kHz (uVrms), stretch
      - at most 200
      - 187.3
-     - 169.9
-     - 215.6 (missed)
+     - 170.4
+     - 215.7 (missed)
    * - Model VREF less the transistors' (mV), model
      - -3 to 3
      - 0.025
@@ -303,8 +306,9 @@ rows marked stretch gate nothing.
 The run ended ``SIGNOFF PASS`` on all four configurations (amp, ankor,
 pnp_array and rnet). The noise stretch row misses at ff_hot, where the
 amplifier dominates (section 9). top_tran also prints the supply current
-at ss_cold (18.9 uA) and ff_hot (21.4 uA), which no row judges. The trim
-rows are in section 6.
+at ss_cold (24.6 uA) and ff_hot (27.5 uA), which no row judges. The
+current output takes 6.06 uA of the 26.56 uA at tt (section 10.7). The trim
+rows are in section 6, and the current output's in section 10.
 
 The same run applied each planted fault and saw the row it names fail.
 With the start-up's wake device on NB, row ``startup`` reads 150 us at
@@ -334,9 +338,9 @@ VREF with an AC current after a power-up at each code.
      - 70.8
      - 70.8
    * - Code 0, 100 kHz
-     - 72.0
-     - 73.0
-     - 73.7
+     - 71.9
+     - 72.8
+     - 73.6
    * - Code -64, DC
      - 94.5
      - 98.6
@@ -368,10 +372,11 @@ largest distance from the value it settles to after each edge. Before the
 repair in design failures, section 6.1, a 1 us edge moved VREF by 27 mV at
 every corner. The follower's drain now sits under a native cascode whose
 gate is referred to VBG, and the tree's switch gates swing to VH, so VDD
-reaches neither. What is left at ff_hot, 5.4 mV for a 1 us edge, comes
-with a move of 9.2 mV at VBG, whose path has not been traced further. A
-regulator that tracks VREF with a gain of 1.5 passes at most
-8.1 mV of it on.
+reaches neither. What is left at ff_hot, 7.0 mV for a 1 us edge, comes
+with a move of 11.5 mV at VBG, whose path has not been traced further. The
+current output added 1.5 to 2.1 mV of it at the three corners (5.4 mV at
+ff_hot in the CI run of commit 1e0518e before it). A regulator that tracks
+VREF with a gain of 1.5 passes at most 10.5 mV of it on.
 
 5. Untrimmed error budget
 =========================
@@ -603,7 +608,9 @@ by ``records/trim_plots.py`` from the CI run.
 
 The table gives the trim rows at the three corners. The code reaches the
 reference through its pins, driven to VDDL or VSS through 1 kOhm with 5 ns
-edges. The trimmed rows are taken as a tester would trim, at 27 C with each
+edges. The range, steps and model rows read bench model_codes, which
+sweeps every code in two halves at once, each a power-up and then 5 us a
+code. The trimmed rows are taken as a tester would trim, at 27 C with each
 corner's process, supply and resistor corner (section 6.3).
 
 .. list-table::
@@ -627,14 +634,14 @@ corner's process, supply and resistor corner (section 6.3).
      - 1.2626
    * - Smallest and largest step between neighbouring codes (mV)
      - 0.3 to 1.2
-     - 1.064 to 1.109
-     - 1.064 to 1.119
-     - 1.061 to 1.103
+     - 1.064 to 1.112
+     - 1.063 to 1.119
+     - 1.060 to 1.102
    * - Model less transistors, worst of 128 codes (mV), model
      - at most 0.5
      - 0.024
-     - 0.019
-     - 0.115
+     - 0.027
+     - 0.110
    * - Trimmed at 27 C, largest distance from 1.200 V over -40 to 125 C
        (mV)
      - at most 6
@@ -643,7 +650,7 @@ corner's process, supply and resistor corner (section 6.3).
      - 2.52
    * - The same, worst of 30 samples (mV)
      - at most 6
-     - 5.56
+     - 5.55
      -
      -
    * - VREF moved by the off switches' leakage, worst of four codes (mV)
@@ -675,10 +682,10 @@ corner's process, supply and resistor corner (section 6.3).
 
 Code -64 lies below 1.140 V and code +63 above 1.260 V at every corner, so
 a die anywhere in the untrimmed window of 1.144 to 1.256 V can reach the
-target. At the 15 crossings of the ranges (``crossings.rst``, schematic,
-commit f6d873c) the steps lie between 1.017 and 1.185 mV, code -64 gives at
+target. At the 16 crossings of the ranges (``crossings.rst``, schematic,
+commit b81bf03) the steps lie between 1.016 and 1.187 mV, code -64 gives at
 most 1.128 V and code +63 at least 1.262 V, and a 1 us supply edge moves
-VREF by at most 3.4 mV. The widest step band is at ff, 3.6 V, 125 C with
+VREF by at most 4.8 mV. The widest step band is at ff, 3.6 V, 125 C with
 high resistors and capacitors. The sweep reads each code 4 us after the
 change, and whether that band is settling or the taps themselves has not
 been checked. The tree's series resistance
@@ -703,13 +710,13 @@ the new one. The table gives the pairs that it tries, each as excursion
      - ss_cold
      - ff_hot
    * - 0 to -1
-     - 2.84, 1.81
-     - 2.24, 1.57
-     - 4.27, 2.16
+     - 2.85, 1.82
+     - 2.25, 1.58
+     - 4.28, 2.17
    * - -1 to 0
-     - 2.20, 1.87
-     - 2.33, 1.70
-     - 3.70, 2.18
+     - 2.21, 1.88
+     - 2.34, 1.71
+     - 3.70, 2.19
    * - 0 to +63
      - 0.49, 1.89
      - 0.48, 1.85
@@ -735,17 +742,17 @@ the new one. The table gives the pairs that it tries, each as excursion
      - 0.12, 3.54
      - 0.19, 3.35
    * - 0 to +31
-     - 1.26, 2.33
+     - 1.25, 2.33
      - 0.27, 2.41
-     - 2.15, 2.33
+     - 2.14, 2.32
    * - +31 to +32
      - 2.16, 1.53
-     - 1.31, 1.26
-     - 3.23, 1.86
+     - 1.31, 1.28
+     - 3.24, 1.85
    * - +32 to +31
-     - 1.86, 1.59
-     - 1.13, 1.32
-     - 2.90, 1.92
+     - 1.87, 1.60
+     - 1.15, 1.32
+     - 2.91, 1.92
 
 The excursion is the switch gates' charge, coupled into the taps as the
 tree's levels change over a few nanoseconds, and it is at most 4.3 mV. With
@@ -756,8 +763,8 @@ must not rely on VREF for about 6 us after the code changes.
 
 Two planted faults cover the tree. With the switch of code +20 wired to
 its neighbour's tap, row ``trim_step`` fails at every corner (steps from
--0.008 to 2.19 mV) and row ``model_trim`` fails at every corner (1.11 to
-1.18 mV), because the model takes its tap ratios from the string's counts.
+-0.007 to 2.19 mV) and row ``model_trim`` fails at every corner (1.10 to
+1.17 mV), because the model takes its tap ratios from the string's counts.
 
 6.3 Trim target and search
 --------------------------
@@ -798,32 +805,33 @@ the 30 samples at tt.
    * - tt
      - 1.199944
      - +2
-     - 1.202119
-     - 1.197896 to 1.202183
+     - 1.202106
+     - 1.197896 to 1.202184
      - 2.18 at 45 C
    * - ss_cold
-     - 1.201524
+     - 1.201525
      - 0
-     - 1.201542
-     - 1.196705 to 1.201544
+     - 1.201493
+     - 1.196704 to 1.201544
      - 3.30 at 125 C
    * - ff_hot
-     - 1.198448
+     - 1.198449
      - +3
-     - 1.201690
+     - 1.201683
      - 1.197476 to 1.201839
      - 2.52 at -40 C
    * - 30 samples at tt
-     - 1.188829 to 1.211766
+     - 1.188830 to 1.211775
      - -9 to +12
-     - 1.201525 to 1.202571
-     - 1.194441 to 1.203365
-     - 2.30 to 5.56
+     - 1.201524 to 1.202556
+     - 1.194455 to 1.203364
+     - 2.31 to 5.55
 
-The first guess was kept on 29 of the 30 samples. The trimmed error over
-the samples has a mean of 3.15 mV and a sigma of 0.86 mV. These are not
-the dice of the runs before the switch gate rail, because its devices take
-their own draws from the seeded sequence.
+The first guess was kept on all 30 samples. The trimmed error over the
+samples has a mean of 3.14 mV and a sigma of 0.87 mV. The window now holds
+each code 10 us, for the current search beside it. Sample 17 is the worst
+with code +12, as it was before the current output was added, whose
+devices come after the others in the netlist.
 
 6.4 Trimmed error
 -----------------
@@ -844,9 +852,9 @@ the run it comes from.
        2.18 mV of 1.200 V
      - bench trim, CI
    * - Half a step
-     - at most 0.55 mV at tt, and the 30 samples' trimmed VREF at 27 C
-       lies -0.51 to +0.54 mV from the target
-     - top_codes and bench trim, CI
+     - at most 0.56 mV at tt, and the 30 samples' trimmed VREF at 27 C
+       lies -0.51 to +0.52 mV from the target
+     - model_codes and bench trim, CI
    * - Head drift of the fine units
      - the fine units' heads have no temperature coefficient, so the taps
        drift against the long units over -40 to 125 C, by 0.59 mV at
@@ -855,15 +863,15 @@ the run it comes from.
      - the model solved with the tt parameters of the CI run of commit
        a7d1caa
    * - The die's own residue
-     - the 30 samples' trimmed curves span 4.05 to 7.48 mV against
-       4.29 mV nominal, and their midpoints lie -1.90 to +0.50 mV from
+     - the 30 samples' trimmed curves span 4.05 to 7.55 mV against
+       4.29 mV nominal, and their midpoints lie -1.89 to +0.50 mV from
        1.200 V
      - bench trim, CI
 
 At tt the nominal bow (2.14 mV) and the chosen code's residue (+0.09 mV at
 27 C) make the 2.18 mV of the row. The worst sample (17) kept code +12 and
-read 1.201753 V at 27 C, 0.28 mV from the target, but its curve peaks near
-27 C and falls to 5.56 mV below 1.200 V at 125 C, a span of 7.3 mV. One
+its curve peaks near 27 C at 1.201768 V and falls to 5.55 mV below
+1.200 V at 125 C, a span of 7.3 mV. One
 code set at one temperature cannot correct such a die's own bow. The figure
 shows the nominal curves and the 30 samples, drawn by
 ``records/trim_plots.py`` from the CI run.
@@ -948,8 +956,8 @@ on commit 5509ad3.
 8. Start-up and stability
 =========================
 
-After a 10 us supply ramp VREF settles within 1 % in 18.7 us at tt,
-17.9 us at ss_cold and 22.4 us at ff_hot, and overshoots its final value by
+After a 10 us supply ramp VREF settles within 1 % in 19.0 us at tt,
+18.1 us at ss_cold and 22.6 us at ff_hot, and overshoots its final value by
 at most 0.016 %. Once the loop runs, the start-up's node S sits at 14 mV
 and its feed resistor carries 0.82 uA at tt, which the supply current
 includes.
@@ -1003,8 +1011,8 @@ run.
 
 The start-up is slower than the 25 us that the design aimed at with a
 3-sigma amplifier offset. With 2.4 mV of either sign at -40 and 125 C and
-at 2.7 and 3.6 V, the slowest of the eight cases settles in 27.4 us at tt,
-30.5 us at ss_cold and 24.1 us at ff_hot (``startup_offset``). The slowest
+at 2.7 and 3.6 V, the slowest of the eight cases settles in 27.6 us at tt,
+30.8 us at ss_cold and 24.3 us at ff_hot (``startup_offset``). The slowest
 case is ss at 125 C and 2.7 V with -2.4 mV. The lift now stops at the release
 threshold and the weaker wake brings NB up later, which is the price of
 the clean ramps above (design failures, section 1.6). The row allows
@@ -1238,9 +1246,9 @@ client supply of its own, except where a row drives the pin.
      - 0.576 to 0.887
    * - Model against transistors, worst of 64 codes (%), model
      - at most 1
-     - 0.067
-     - 0.036
-     - 0.115
+     - 0.066
+     - 0.035
+     - 0.114
    * - Trimmed at 27 C, largest distance of any output from 1.000 uA
        over -40 to 125 C (%)
      - at most 3
@@ -1313,18 +1321,22 @@ its peak near 40 C. The trimmed reference is then powered up at -40, -10,
 At tt the search keeps code -2, and IBIAS0 reads 1.0019 uA at 27 C, 1.0021
 uA at its peak and 0.9914 uA at 125 C, so the row's 0.86 % comes from the
 law's bow and the step's residue. Over the 30 samples the worst output of
-the worst sample ends 1.36 % from 1.000 uA. The four outputs' mismatch
-against IBIAS0 is about 0.23 % sigma in a 30-sample run of the sinks
-alone, which the trimmed figure carries, since only IBIAS0 is trimmed.
+the worst sample ends 1.36 % from 1.000 uA. The untrimmed IBIAS0 has a
+sigma of 1.09 % at 27 C over the samples, and the codes kept run from -5
+to +1. The other three outputs stand 0.22 % sigma from IBIAS0 at 27 C
+(90 readings), which the trimmed figure carries, since only IBIAS0 is
+trimmed.
 The figure shows every output of the 30 samples and IBIAS0 at the three
 corners.
 
 .. image:: iout_trimmed.png
 
 The next figure gives IBIAS0 against the code at the three corners, with
-the step from the code below. The coarse bits change at every eighth code
-and the steps run smoothly through them, because both parts are counts of
-one unit.
+the step from the code below. Where the coarse bits change, every eighth
+code, the step falls short of the count law by up to 0.039 % of the
+current at ff_hot (0.017 % at tt), so the divider's eight fine units carry
+slightly more than one coarse unit there. Elsewhere the steps follow the
+counts within 0.005 %.
 
 .. image:: iout_codes.png
 
@@ -1338,6 +1350,12 @@ figure shows IBIAS0 at the levels of bench top_icomp, whose pin steps from
 0.5 V to VDD, against its value at 0.5 V.
 
 .. image:: iout_compliance.png
+
+At the 16 crossings of the ranges (``crossings.rst``, commit b81bf03),
+among them ss at 3.6 V and -40 C and ff at 2.7 V and 125 C, IBIAS0 lies
+between 0.852 and 1.220 uA at code 0, moves by at most 0.371 % over its pin
+voltage and the supply (ff, 3.6 V, 125 C, high resistors), and settles
+within 1 % in at most 38.8 us after the ramp. No crossing misses.
 
 10.6 Isolation and an opened pin
 --------------------------------
@@ -1354,10 +1372,11 @@ the other outputs dip by about 8.5 % and recover within 0.5 % in about
 ----------------------------
 
 The current output adds 6.06 uA to the supply current at tt (26.56 uA
-against 20.50 uA before it, both CI runs). By the design's counts that is
-3.6 uA in the 32 PMOS units on PI, 1.5 uA in the V-to-I's two amplifiers
-and 1.0 uA in the sinks' cascode bias. The four output currents come from
-the clients' supplies.
+against 20.50 uA before it in the CI run of commit 1e0518e). By the
+design's counts and bias that is 3.6 uA in the 32 PMOS units on PI, 1.5 uA
+in the tails of the V-to-I's two amplifiers (IB and IB/2) and 1.0 uA in the
+sinks' cascode bias. The four output currents come from the clients'
+supplies.
 
 The area is estimated from the schematic, since the current output is not
 drawn yet. The table sums each part's devices.
@@ -1465,10 +1484,11 @@ again.
      - Result
    * - Crossings of the ranges (``crossings.rst``)
      - ``make crossings``
-     - commit f6d873c, schematic, 15 crossings with no miss, 12 minutes;
-       fold margin at least 134.5 mV, start-up overshoot at most 0.25 %,
-       settling at most 29.9 us, steps 1.017 to 1.185 mV, 1 us line step
-       at most 3.4 mV
+     - commit b81bf03, schematic, 16 crossings with no miss, 19 minutes;
+       fold margin at least 134.5 mV, start-up overshoot at most 0.36 %,
+       settling at most 30.1 us, steps 1.016 to 1.187 mV, 1 us line step
+       at most 4.8 mV, IBIAS0 settled within 38.8 us and within 0.371 %
+       over its pin voltage and the supply
    * - 300 mismatch samples at tt (``mismatch.rst``)
      - ``make mismatch``
      - commit 1e0518e, VREF sigma 6.923 mV (95 %: 6.410 to 7.526), offset
@@ -1491,11 +1511,12 @@ again.
      - commit 5509ad3, extracted, 26 minutes, sections 7 to 9 (top_tc,
        top_psrr, top_loop, top_tran, top_noise and bench model at each
        corner); the histogram of section 5 from the two records above
-   * - Trim and ramp curves (``trim_codes.png``, ``trimmed_samples.png``,
-       ``ramp.png``)
+   * - Trim, ramp and current output curves (``trim_codes.png``,
+       ``trimmed_samples.png``, ``ramp.png``, ``iout_codes.png``,
+       ``iout_trimmed.png``, ``iout_compliance.png``)
      - ``make trim-plots``
      - ``records/trim_plots.py`` on the folder of the CI run of commit
-       1e0518e
+       b81bf03
    * - Slowest start-up with offset (``startup_slowest.png``)
      - ``make plots``
      - commit 2bad7eb, extracted, ss at 125 C and 2.7 V with -2.4 mV

@@ -342,7 +342,7 @@ reading in the table above. The table below keeps them.
 The plan for the current output was reviewed before its design, against
 the specification, the kit's models and the gm/ID tables, with no
 simulation. Its findings I-1 to I-5 are in the table below, with the row or
-run that covers each in the CI run of commit e6f3caa.
+run that covers each in the CI run of commit b81bf03.
 
 .. list-table::
    :header-rows: 1

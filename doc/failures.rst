@@ -264,7 +264,7 @@ prints nothing when a feed current lies outside 0.2 to 5 uA. The crossing
 then gives 1.0104.
 
 3.8 The KLU solver on a false state
-----------------------------------
+-----------------------------------
 
 ngspice's KLU solver took about a tenth off each run of the whole
 reference, with the same figures to five digits at tt. In the CI run of

@@ -2,16 +2,19 @@
 
 Ankor is a 1.2 V bandgap voltage reference IP on SKY130 for
 power-management chips. It runs from a 2.7 to 3.6 V rail over -40 to 125 C,
-drives a 10 pF MOS gate load, and draws about 20.5 uA at tt (section 2). It
+drives a 10 pF MOS gate load, and draws about 26.6 uA at tt (section 2). It
 starts untrimmed at 1.200 V, with an output error before trim budgeted at
 36 mV of 3-sigma mismatch spread plus 20 mV of corner shift. One
 chip-level trim code, loaded later through seven pins at logic levels,
-then brings VREF within a few millivolts of 1.200 V over temperature.
+then brings VREF within a few millivolts of 1.200 V over temperature. The
+same core sets four current sinks of 1.000 uA for the regulators' bias
+trees, trimmed by a second code on six pins and flat within about 1 %
+from -40 to 125 C.
 
 The core is an emitter-side Kuijk loop with a 1:8 pair of substrate PNPs and
 res_high_po ratio resistors. A PMOS-input folded cascode amplifier with
 1400 um2 input devices holds the loop's offset near 0.59 mV sigma at tt
-(section 2.4), and a native NMOS follower under a native cascode drives
+(section 2.5), and a native NMOS follower under a native cascode drives
 the core. A pair of res_high_po resistors Rp from A and from B to VSS
 scales the bandgap voltage VBG to 1.30 V, so that a trim string below it
 can reach 1.200 V from any die in the untrimmed window. VREF is taken from
@@ -26,10 +29,15 @@ high. A constant-Vgs/R bias on res_xhigh_po feeds the amplifier, and a
 resistor-fed start-up wakes the bias and the core, lifts the follower gate
 only until the core conducts, and then turns itself off. The amplifier, the
 PNP array and the core resistors are drawn, and every whole-reference
-figure is simulated on their extracted netlists. An error model of the core
-and the string (`ankor/model.py`), built from block runs at the same
-corner, agrees with the transistors' VREF within 0.13 mV at every code and
-corner. The datasheet is `doc/datasheet.rst`.
+figure is simulated on their extracted netlists. The current output makes
+VBG/R_F + (VBG - VA)/R_X from the core's nodes with gates only, in which
+the second term cancels the res_high_po coefficient, scales it through a
+mirror and divider of identical units set by ITRIM0 to ITRIM5, and sinks
+it on IBIAS0 to IBIAS3 through cascoded mirrors. An error model of the
+core, the string and the current output (`ankor/model.py`), built from
+block runs at the same corner and the design's counts, agrees with the
+transistors' VREF within 0.13 mV at every code and corner, and with their
+IBIAS0 within 0.12 %. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -112,14 +120,15 @@ The table lists each cell with its ports.
 ### 2.1 The specification's rows
 
 The table below holds the specification's rows from the CI run of commit
-1e0518e (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-25),
+b81bf03 (`bash .ci/run` in a clean clone with an empty HOME on 2026-12-26),
 read from that run's `build/signoff/ankor/spec/values.csv`. Every row is
-taken untrimmed, at code 0 with the code pins driven from VDDL. The
-corners come from the extracted netlists of the drawn cells (amp,
-pnp_array, rnet), with the other cells as schematics. signoff labels them
-"schematic" in values.csv all the same, and the run's `cells.spice` is the
-record of what was simulated. The model row compares the error model's
-VREF with its bench's own run of the whole reference.
+taken untrimmed, at code 0 with the code pins driven from VDDL, and with
+the current output running at its code 0, each IBIAS pin feeding a bias
+tree's PMOS diode. The corners come from the extracted netlists of the
+drawn cells (amp, pnp_array, rnet), with the other cells as schematics.
+signoff labels them "schematic" in values.csv all the same, and the run's
+`cells.spice` is the record of what was simulated. The model row compares
+the error model's VREF with its bench's own run of the whole reference.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -127,25 +136,26 @@ VREF with its bench's own run of the whole reference.
 | Output voltage, every corner (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1949 | met |
 | Corner shift from tt (mV) | at most 20 | | -2.2 | -5.0 | met |
 | Box-method TC, -40 to 125 C (ppm/C) | at most 50 | 21.75 | 24.51 | 22.04 | met |
-| Mean +- 3 sigma under mismatch, 30 samples (mV) | 1144 to 1256 | 1181.6 to 1221.2 | 1179.6 to 1219.1 | 1175.2 to 1216.9 | met |
+| Mean +- 3 sigma under mismatch, 30 samples (mV) | 1144 to 1256 | 1181.6 to 1221.2 | 1179.6 to 1219.1 | 1175.1 to 1217.0 | met |
 | Output sigma under mismatch, 30 samples (mV) | at most 12 | 6.60 | | | met |
 | Amplifier offset sigma, 30 samples (mV) | at most 0.8 | 0.562 | | | met |
-| PSRR at DC (dB) | at least 45 | 81.7 | 80.0 | 65.7 | met |
-| PSRR at 100 kHz (dB), stretch | at least 30 | 45.9 | 36.6 | 45.6 | met |
-| Loop phase margin (deg) | at least 55 | 81.5 | 81.6 | 81.4 | met |
-| Start-up and settling to 1 % after a 10 us ramp (us) | at most 50 | 18.7 | 17.9 | 22.4 | met |
-| Supply current (uA) | at most 40 | 20.50 | | | met |
-| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 187.3 | 169.9 | 215.6 | missed at ff_hot |
+| PSRR at DC (dB) | at least 45 | 81.7 | 80.1 | 65.8 | met |
+| PSRR at 100 kHz (dB), stretch | at least 30 | 46.2 | 36.7 | 45.3 | met |
+| Loop phase margin (deg) | at least 55 | 81.6 | 81.7 | 81.6 | met |
+| Start-up and settling to 1 % after a 10 us ramp (us) | at most 50 | 19.0 | 18.1 | 22.6 | met |
+| Supply current (uA) | at most 40 | 26.56 | | | met |
+| Output noise, 10 Hz to 100 kHz (uVrms), stretch | at most 200 | 187.3 | 170.4 | 215.7 | missed at ff_hot |
 | Model VREF less the transistors' (mV) | -3 to 3 | 0.025 | 0.028 | 0.123 | met |
-| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V, slowest of 8 (us) | at most 50 | 27.4 | 30.5 | 24.1 | met |
+| Start-up with 2.4 mV offset of each sign, -40 and 125 C, 2.7 and 3.6 V, slowest of 8 (us) | at most 50 | 27.6 | 30.8 | 24.3 | met |
 
 The noise stretch row misses at ff_hot, where the amplifier dominates, and
-it is printed and gates nothing. The noise figure now counts the thermal
-noise of every res_xhigh_po body, which the kit's models leave silent
-(5.9 uVrms of the 215.6 at ff_hot, 3.0 of the 187.3 at tt). The switch
-tree is counted in it as its on-resistance from the operating point,
-because its switches carry no current and their channel noise in `.noise`
-is not 4kTR.
+it is printed and gates nothing. The noise figure counts the thermal noise
+of every res_xhigh_po body, which the kit's models leave silent (5.8 uVrms
+of the 215.7 at ff_hot, 2.9 of the 187.3 at tt). The switch tree is counted
+in it as its on-resistance from the operating point, because its switches
+carry no current and their channel noise in `.noise` is not 4kTR. The
+supply current rose from 20.50 uA with the current output, which takes
+6.06 uA of it (section 2.3).
 
 ### 2.2 Trim, supply edges, ramps and the logic supply
 
@@ -155,62 +165,98 @@ VSS through 1 kOhm with 5 ns edges.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF through 2.7 to 3.6 V supply edges of 1 us, both ways (mV) | at most 10 | 3.12 | 3.45 | 5.43 | met |
-| The same with 10 us edges (mV) | at most 10 | 1.59 | 1.76 | 1.91 | met |
+| VREF through 2.7 to 3.6 V supply edges of 1 us, both ways (mV) | at most 10 | 4.60 | 5.59 | 6.99 | met |
+| The same with 10 us edges (mV) | at most 10 | 1.59 | 1.75 | 1.91 | met |
 | VREF with VDDL at 0 V and every code pin at 1.98 V, less code 0 (mV) | within 0.5 | 0.000 | 0.000 | 0.000 | met |
 | Shifter output with VDDL at 0 V and its input at 1.98 V (uV) | within 100 mV | 0.36 | 0.49 | 0.53 | met |
 | VREF with VDDL at 0 V (V) | 1.144 to 1.256 | 1.1999 | 1.1978 | 1.1949 | met |
-| VREF at code -64 (V) | at most 1.140 | 1.1304 | 1.1279 | 1.1262 | met |
+| VREF at code -64 (V) | at most 1.140 | 1.1304 | 1.1279 | 1.1263 | met |
 | VREF at code +63 (V) | at least 1.260 | 1.2684 | 1.2666 | 1.2626 | met |
-| Smallest and largest step (mV) | 0.3 to 1.2 | 1.064 to 1.109 | 1.064 to 1.119 | 1.061 to 1.103 | met |
-| Model against transistors, worst of 128 codes (mV) | at most 0.5 | 0.024 | 0.019 | 0.115 | met |
+| Smallest and largest step (mV) | 0.3 to 1.2 | 1.064 to 1.112 | 1.063 to 1.119 | 1.060 to 1.102 | met |
+| Model against transistors, worst of 128 codes (mV) | at most 0.5 | 0.024 | 0.027 | 0.110 | met |
 | Trimmed at 27 C, worst distance from 1.200 V over -40 to 125 C (mV) | at most 6 | 2.18 | 3.30 | 2.52 | met |
-| The same, worst of 30 samples (mV) | at most 6 | 5.56 | | | met |
+| The same, worst of 30 samples (mV) | at most 6 | 5.55 | | | met |
 | VREF moved by off-switch leakage (mV) | at most 0.3 | 0.027 | 0.030 | 0.134 | met |
 | Shifter output with VDDL at 0 V (uV) | within 100 mV | 0.009 | 0.062 | 0.015 | met |
 | Shifter output while VDD ramps, VDDL at 0 V (mV) | within 100 mV | 1.8 | 1.8 | 1.6 | met |
-| VREF overshoot after a 1 us, 10 us and 1 ms ramp (mV) | at most 60 | 0.14, 0.13, 0.16 | 0.15, 0.18, 0.37 | 0.08, 0.08, 0.08 | met |
-| Settling to 1 % after the ramp's end (us) | at most 50 | 14.2, 8.7, 0 | 11.4, 7.9, 0 | 17.2, 12.4, 0 | met |
+| VREF overshoot after a 1 us, 10 us and 1 ms ramp (mV) | at most 60 | 0.14, 0.13, 0.16 | 0.14, 0.55, 0.38 | 0.08, 0.08, 0.07 | met |
+| Settling to 1 % after the ramp's end (us) | at most 50 | 14.2, 9.0, 0 | 11.6, 8.1, 0 | 17.4, 12.6, 0 | met |
 | Noise of a lone res_xhigh_po with its noise pair, against 4kT/R (%) | within 1 | -0.0004 | -0.0005 | -0.0003 | met |
 
 The rows below have no limit. They print VREF's source impedance and its
 behaviour through a code change while the reference runs, which the
-datasheet states (sections 4.2 and 6.2).
+datasheet states (sections 4.2 and 6.2), and the model's VREF sigma from
+its 30 block mismatch samples at the corner's temperature.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Source impedance at DC, code 0 (kOhm) | 69.6 | 70.8 | 70.8 |
 | Source impedance at DC, code -64 (kOhm) | 94.5 | 98.6 | 93.0 |
 | Source impedance at DC, code +63 (kOhm) | 42.2 | 40.4 | 46.3 |
-| Source impedance at 100 kHz, code 0 (kOhm) | 72.0 | 73.0 | 73.7 |
-| Largest excursion beyond the two codes' values through a code change (mV) | 2.84 | 2.33 | 4.27 |
+| Source impedance at 100 kHz, code 0 (kOhm) | 71.9 | 72.8 | 73.6 |
+| Largest excursion beyond the two codes' values through a code change (mV) | 2.85 | 2.34 | 4.28 |
 | Settling to 0.5 mV of the new value (us) | 5.21 | 5.62 | 5.08 |
+| Model's VREF sigma from 30 block samples (mV) | 6.79 | 6.86 | 6.98 |
 
 The trim search aims every die at 1.202034 V at 27 C, that is 1.200 V plus
 the offset of the model's nominal tt curve at 27 C from the midpoint of its
 extremes (`ankor/trim_target.json`, written by `make trim-target`). At tt
 the nominal curve spans 4.29 mV over temperature, so half of it and the
 chosen code's residue make the 2.18 mV of the row. Over the 30 samples the
-trimmed error runs from 2.30 to 5.56 mV (mean 3.15 mV, sigma 0.86 mV). The
-worst sample keeps code +12 and reads 1.201753 V at 27 C, but its own
-curve spans 7.3 mV and falls to 1.194441 V at 125 C, a bow that one code
-at one temperature cannot correct. The samples are not the dice of the
-earlier runs, because the new cells take their own draws from the seeded
-sequence.
+trimmed error runs from 2.31 to 5.55 mV. The worst sample keeps code +12,
+and its own curve spans 7.3 mV, a bow that one code at one temperature
+cannot correct.
+
+With the current output the 1 us supply edge moves VREF by 1.5 to 2.1 mV
+more than in the CI run of commit 1e0518e before it (3.12, 3.45 and
+5.43 mV). The path of the extra coupling was not traced, and the row keeps
+3 mV of margin.
 
 The planted faults were caught in the same run. The start-up's wake device
 on NB fails row `startup` at every corner (150 us, the run's length). One
 Q2 emitter strapped to the base ring fails row `model` at every corner
 (27.0 to 46.4 mV), because the transistors' VREF falls while the model
 keeps the design's 1 to 8. The tree switch of code +20 wired to its
-neighbour's tap fails row `trim_step` at every corner (steps of -0.008 to
-2.19 mV) and row `model_trim` (1.11 to 1.18 mV), because the model takes
-its tap ratios from the string's counts.
+neighbour's tap fails row `trim_step` at every corner (steps of -0.007 to
+2.19 mV) and row `model_trim` (1.10 to 1.17 mV), because the model takes
+its tap ratios from the string's counts. R_X wired from 13 of its 27 units
+fails row `model_iout` at every corner (13.9 to 19.3 % against 1 %).
 
-The run took 30.5 minutes, while a model sweep ran beside it on two of the
-eight cores.
+The run took 26.4 minutes on the eight cores of the project's machine.
 
-### 2.3 Drawn cells
+### 2.3 Current output
+
+The current output's rows come from the same CI run. Each IBIAS pin is
+loaded by a PMOS diode (pfet_g5v0d10v5, w = 4 um, l = 4 um) to a client
+supply of its own, except where a row drives the pin.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| IBIAS0 at current code -32 (uA) | at most 0.95 | 0.791 | 0.713 | 0.887 | met |
+| IBIAS0 at current code +31 (uA) | at least 1.05 | 1.233 | 1.110 | 1.382 | met |
+| Smallest and largest step (%) | 0.2 to 1.0 | 0.574 to 0.886 | 0.572 to 0.885 | 0.576 to 0.887 | met |
+| Model against transistors, worst of 64 codes (%) | at most 1 | 0.066 | 0.035 | 0.114 | met |
+| Trimmed at 27 C, worst distance of any output from 1.000 uA over -40 to 125 C (%) | at most 3 | 0.86 | 0.69 | 0.74 | met |
+| The same, worst of 30 samples (%) | at most 3 | 1.36 | | | met |
+| IBIAS0's change over its pin from 0.5 V to VDD, and over VDD from 2.7 to 3.6 V (%) | at most 0.5 | 0.125, 0.010 | 0.036, 0.007 | 0.335, 0.054 | met |
+| VREF's change while IBIAS0 steps 0.5 V to VDD in 100 ns, and once it is open (mV) | at most 0.5 | 0.018, 0.021 | 0.016, 0.019 | 0.016, 0.018 | met |
+| IBIAS1's change in the same cases (%) | at most 0.5 | 0.126, 0.002 | 0.080, 0.002 | 0.163, 0.002 | met |
+| IBIAS0 with VDDL at 0 V and every ITRIM pin at 1.98 V, against code 0 (%) | within 0.25 | 0.000 | 0.000 | 0.000 | met |
+| IBIAS0 settled to 1 % after the 10 us supply ramp (us) | at most 50 | 25.3 | 28.3 | 26.3 | met |
+| IBIAS0's peak over its final value after the ramp (%) | at most 10 | 2.2 | 5.8 | 1.8 | met |
+
+The current trim aims at 1.005195 uA (`ankor/itrim_target.json`, written
+by `make itrim-target`), 1.000 uA times the model's nominal tt curve at
+27 C over the midpoint of its extremes. The search kept codes -2, +13 and
+-18 at tt, ss_cold and ff_hot. Over the 30 samples the untrimmed IBIAS0
+has a sigma of 1.09 % at 27 C, the codes run from -5 to +1, and the three
+other outputs stand 0.22 % sigma from IBIAS0 (90 readings at 27 C). VREF's
+change once the pin is open is the reference's own settling between the
+two readings, 80 us apart. The current output adds 6.06 uA to the supply
+current at tt, and its devices and capacitors take about 19,000 um2 before
+layout (datasheet, section 10.7).
+
+### 2.4 Drawn cells
 
 Each drawn cell has its own configuration of kind analog, in which DRC,
 LVS and one row on the cell alone are judged on the extracted netlist at
@@ -233,20 +279,21 @@ length. The Rp pair lies in a row of its own under it, interleaved, and B
 is taken at R3's top terminal. Pictures are in `doc/amp_layout.png`,
 `doc/pnp_array_layout.png` and `doc/rnet_layout.png` (`make plots`).
 
-### 2.4 Records outside CI
+### 2.5 Records outside CI
 
 The records below are kept in `doc/` with the run that made them.
 
 | Record | Target | Result |
 |---|---|---|
-| Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | commit f6d873c: 15 crossings, every row, the trim range, the 1 us line step and the 100 mV fold margin met; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.25 %, line step at most 3.4 mV |
+| Crossings of the ranges (`doc/crossings.rst`) | `make crossings` | commit b81bf03, 19 minutes: 16 crossings, among them ss at 3.6 V and -40 C and ff at 2.7 V and 125 C, with no miss; code +63 at least 1.262 V, fold margin at least 134.5 mV, start-up overshoot at most 0.36 %, 1 us line step at most 4.8 mV, IBIAS0 settled within 38.8 us and within 0.371 % over its pin voltage and the supply |
 | 300 mismatch samples at tt (`doc/mismatch.rst`) | `make mismatch` | commit 1e0518e, VREF sigma 6.92 mV (95 %: 6.41 to 7.53), offset sigma 0.589 mV (95 %: 0.545 to 0.640) |
 | Model sweep over corners (`doc/model_sweep.rst`) | `make model-sweep` | commit 474c8a6, 110 minutes: 10,000 dice at each corner from 300 block samples there, trimmed as bench trim trims; trimmed error mean + 3 sigma 5.22, 5.94 and 4.71 mV at tt, ss_cold and ff_hot, worst 7.48, 7.81 and 6.95 mV; untrimmed sigma 6.66 mV at tt against 6.92 mV from the transistors |
 | Trim target (`ankor/trim_target.json`) | `make trim-target` | 1.202034 V from the model's tt curve |
-| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF against code, trimmed samples and supply ramps from the CI run of commit 1e0518e; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from `python3 records/datasheet.py` on commit 5509ad3 |
+| Current trim target (`ankor/itrim_target.json`) | `make itrim-target` | 1.005195 uA from the model's tt curve at code 0, commit d9eec3c |
+| Datasheet curves (`doc/*.png`) | `make datasheet`, `make trim-plots` | VREF and IBIAS0 against code, the trimmed samples of both, supply ramps and IBIAS0 against its pin voltage from the CI run of commit b81bf03; VREF against temperature, mismatch histogram, PSRR, loop gain, start-up and noise density from `python3 records/datasheet.py` on commit 5509ad3, before the current output |
 
 Two aims of the design are not met. The slowest start-up with a 3-sigma
-offset takes 30.5 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
+offset takes 30.8 us (ss, 125 C, 2.7 V) against an aim of 25 us, because
 the start-up stops lifting the follower gate once the core conducts. The
 row allows 50 us. The noise stretch row misses at ff_hot. Both are
 described in the design failures (sections 1.4 and 1.6). The model's sweep
