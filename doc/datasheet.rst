@@ -1343,9 +1343,9 @@ counts within 0.005 %.
 10.5 Compliance
 ---------------
 
-Each output holds its current from 0.5 V to VDD at its pin. The bottom of
-each stack sits 0.26 V (ss_cold) to 0.40 V (ff_hot) above VSS, set by the
-wide-swing bias, so at 0.5 V the cascode still has room at 125 C. The
+Each output holds its current from 0.5 V to VDD at its pin. The wide-swing
+bias holds the bottom of each stack near its own saturation edge, so at
+0.5 V the cascode still has room at 125 C. The
 figure shows IBIAS0 at the levels of bench top_icomp, whose pin steps from
 0.5 V to VDD, against its value at 0.5 V.
 
@@ -1364,9 +1364,10 @@ An edge of 0.5 V to VDD in 100 ns on one pin reaches the others only
 through its cascode's gate-drain capacitance, into the 11 pF on NC, and
 moves IBIAS1 by 0.16 % at most. VREF moves by at most 21 uV. A pin left
 open has no effect on the others once settled (0.002 %). A pin that is
-opened while the outputs run draws its stack's channel charge from SUM, and
-the other outputs dip by about 8.5 % and recover within 0.5 % in about
-5 us (design failures, section 7.6).
+opened while the outputs run draws its stack's channel charge from SUM,
+and the other outputs dip by 8.6 % at tt, 9.1 % at ss_cold and 7.8 % at
+ff_hot before they recover. Bench top_iiso prints the dip, and no row
+judges it (design failures, section 7.6).
 
 10.7 Supply current and area
 ----------------------------

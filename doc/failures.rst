@@ -495,9 +495,9 @@ at 0.11 uA moves by 1.8 % per volt of drain voltage at tt, so 0.3 to
 0.45 V between X and SUM put the trim's ratio about 0.5 to 0.8 % off its
 counts, which the model could not know.
 Each group of units now has a PMOS cascode on PC, the main amplifier's
-cascode line, so every unit's drain sits one Vsg above PC. With the V-to-I
-held ideally, SUM then agrees with the count ratio within 0.01 % at tt,
-ss_cold and ff_hot, and the model's IBIAS0 lies within 0.12 % of the
+cascode line, so every unit's drain sits one Vsg above PC. In a bench of
+the trim alone, with X held ideally, SUM then agrees with the count ratio
+within 0.01 % at tt, ss_cold and ff_hot, and the model's IBIAS0 lies within 0.12 % of the
 transistors' at every code and corner.
 
 7.3 NMOS switches starved into SUM
@@ -505,7 +505,7 @@ transistors' at every code and corner.
 
 SUM sits at the sink stacks' gate voltage, 0.9 to 1.1 V. A coarse group
 steered into it through an NMOS switch gated from VH (2.03 V) passed only
-32 nA of its 115 nA unit at tt, so the step from code -25 to -24 fell
+32 nA of its 115 nA unit at tt in a bench of the trim alone, so the step from code -25 to -24 fell
 instead of rising. The coarse switches are PMOS devices, each in its own
 n-well on its group's node, turned on by a low gate. The fine groups sink
 current out of SUM, so their NMOS switches pull their own node down and
@@ -514,8 +514,10 @@ still work.
 7.4 V-to-I start-up, margin and settling
 ----------------------------------------
 
-The first tails of the V-to-I's amplifiers were long-channel stacks on PB
-and NB, whose gate load slowed the reference's start-up by 1 us at tt.
+The runs below are top_tran and loop-gain benches of copies of the whole
+reference with the V-to-I in it, made while the cell was designed. The
+first tails of the V-to-I's amplifiers were long-channel stacks on PB and
+NB, whose gate load slowed the reference's start-up by 1 us at tt.
 Short, narrow tails now cost 0.13 us. The second amplifier's Miller
 capacitor gave a right-half-plane zero and only 6 dB of gain margin, and
 three resistor units in series with it (one on the first amplifier) raised
@@ -529,8 +531,8 @@ IBIAS0 overshoots by 5.8 % there (row ``iout_ramp_overshoot``, limit 10 %).
 7.5 A pin edge through the cascode's gate
 -----------------------------------------
 
-A 3 V edge in 100 ns on one IBIAS pin reached the sinks' common cascode
-gate NC through the cascode's gate-drain capacitance and moved it by
+In a bench of the sinks alone, a 3 V edge in 100 ns on one IBIAS pin
+reached the sinks' common cascode gate NC through the cascode's gate-drain capacitance and moved it by
 20 mV, which moved the other outputs by 6.6 %. NC now has 11 pF of MIM
 capacitance, and the cascodes are w=4 l=2. The same edge moves IBIAS1 by
 0.16 % at most (row ``iout_isolation_current``).
@@ -540,9 +542,11 @@ capacitance, and the cascodes are w=4 l=2. The same edge moves IBIAS1 by
 
 When a running pin is opened, its stack leaves saturation and draws its
 channel charge, about 0.3 pC, from SUM, which dips by about 11 mV. The
-other outputs fall by 8.5 % and recover within 0.5 % in about 5 us. More
-capacitance on SUM (100 pF) still left 2 %, and a filter on each output's
-gate would break the settling row. A pin left open has no effect once
+other outputs fall by 8.6 % at tt, 9.1 % at ss_cold and 7.8 % at ff_hot
+(top_iiso, CI run of commit b81bf03) and recover within a few
+microseconds. In runs of the sinks alone, 100 pF more on SUM still left a
+dip of 2 %, and a filter on each output's gate would break the settling
+row. A pin left open has no effect once
 settled (0.002 % on IBIAS1), which row ``iout_isolation_current`` judges,
 and the datasheet states the dip (section 10.6). A keeper that holds a
 starved pin near its stack's foot was sketched and not built.
