@@ -222,7 +222,9 @@ neighbour's tap fails row `trim_step` at every corner (steps of -0.007 to
 its tap ratios from the string's counts. R_X wired from 13 of its 27 units
 fails row `model_iout` at every corner (13.9 to 19.3 % against 1 %).
 
-The run took 26.4 minutes on the eight cores of the project's machine.
+The run took 26.4 minutes on the eight cores of the project's machine, and a
+later run of the same code with these documents (commit 46c8f00) 28.1
+minutes, with the same figures.
 
 ### 2.3 Current output
 
