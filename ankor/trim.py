@@ -169,8 +169,9 @@ def from_waveforms(time, vref, pins, read=1e-6, shortest=2e-6):
     """VREF of each code that the pins hold, averaged over the last `read` seconds of its span.
 
     The code at each time point is decoded from the pin voltages (seven
-    for VREF, six for the current) against half their highest level. A span shorter than `shortest`, as
-    the pins pass through while their edges skew, is passed over.
+    for VREF, six for the current) against half their highest level. A
+    span shorter than `shortest`, as the pins pass through while their
+    edges skew, is passed over.
     """
     try:
         time = np.asarray(time, dtype=float)

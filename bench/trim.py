@@ -47,25 +47,15 @@ SAME_SAMPLE_FRACTION = 0.1 * CURRENT_STEP
 CURVE_S = 55e-6
 
 
-def target():
-    path = ROOT / "ankor/trim_target.json"
+def target(name, key, scale, lowest, highest):
+    """One number of a committed trim target file, in volts or amperes."""
+    path = ROOT / "ankor" / name
     try:
-        value = float(json.loads(path.read_text())["target_v"])
+        value = float(json.loads(path.read_text())[key]) * scale
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"no trim target in {path.name}: {error}") from None
-    if not 1.19 < value < 1.21:
-        raise BenchError(f"the trim target {value} V lies far from 1.2 V")
-    return value
-
-
-def current_target():
-    path = ROOT / "ankor/itrim_target.json"
-    try:
-        value = float(json.loads(path.read_text())["target_ua"]) * 1e-6
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"no current target in {path.name}: {error}") from None
-    if not 0.98e-6 < value < 1.02e-6:
-        raise BenchError(f"the current target {value * 1e6} uA lies far from 1 uA")
+    if not lowest < value < highest:
+        raise BenchError(f"the trim target {value:g} in {path.name} lies outside {lowest:g} to {highest:g}")
     return value
 
 
@@ -87,9 +77,8 @@ def curve(runner, code, current_code):
 
 def main():
     runner = Runner()
-    aim = target()
-
-    current_aim = current_target()
+    aim = target("trim_target.json", "target_v", 1.0, 1.19, 1.21)
+    current_aim = target("itrim_target.json", "target_ua", 1e-6, 0.98e-6, 1.02e-6)
     first, first_current = read_windows(runner, [0], [0], HOLD_S, TRIM_CELSIUS)
     untrimmed, current_untrimmed = first.at(0), first_current.at(0)
     guess = trim.predicted_code(untrimmed, aim, STEP_V)

@@ -10,7 +10,6 @@ ankor/itrim_target.json: 1.000 uA times the curve's value at 27 C over the
 midpoint of its extremes. Every die is trimmed to this one number.
 """
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,23 +17,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ankor import model  # noqa: E402
-from record import commit  # noqa: E402
-
-RUN = ROOT / "build/signoff/ankor.sim.model_iout/spec/model_iout/tt"
-GRID = np.sort(np.append(np.arange(-40.0, 125.1, 5.0), 27.0))
+from ankor import model, trim  # noqa: E402
+from record import CURVE_GRID as GRID, commit, tt_laws  # noqa: E402
 
 
 def main():
-    result = subprocess.run(["signoff", "sim", "signoff/ankor.toml", "model_iout", "--corner", "tt"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"itrim_target: bench model_iout failed at tt; see {RUN}/command.log")
-    laws = model.load(RUN / "model_parameters.json")
+    laws = tt_laws("model_iout")
     curve = model.ibias_curve(model.design_of(ROOT), model.current_design_of(ROOT), laws, GRID)
     middle = (curve.max() + curve.min()) / 2
     at_27 = float(curve[int(np.argmin(np.abs(GRID - 27.0)))])
-    target = at_27 / middle
+    target = trim.target_from_curve(GRID, curve / middle, nominal=1.0)
     record = {
         "target_ua": round(target, 6),
         "written_by": "records/itrim_target.py from the model's nominal tt curve at code 0",

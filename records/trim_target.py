@@ -10,7 +10,6 @@ curve's offset at 27 C from the midpoint of its extremes. Every die is
 trimmed to this one number, as a tester would.
 """
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,18 +18,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ankor import model, trim  # noqa: E402
-from record import commit  # noqa: E402
-
-RUN = ROOT / "build/signoff/ankor.sim.model/spec/model/tt"
-GRID = np.sort(np.append(np.arange(-40.0, 125.1, 5.0), 27.0))
+from record import CURVE_GRID as GRID, commit, tt_laws  # noqa: E402
 
 
 def main():
-    result = subprocess.run(["signoff", "sim", "signoff/ankor.toml", "model", "--corner", "tt"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"trim_target: bench model failed at tt; see {RUN}/command.log")
-    laws = model.load(RUN / "model_parameters.json")
+    laws = tt_laws("model")
     design = model.design_of(ROOT)
     curve = [model.solve(design, laws, celsius).vref for celsius in GRID]
     target = trim.target_from_curve(GRID, curve)
