@@ -1298,11 +1298,13 @@ client supply of its own, except where a row drives the pin.
      - 5.8
      - 1.8
 
-These rows hold with the supply settled: bench top_icomp reads IBIAS0 over
-the last 2 us of each 20 us supply level. While VDD moves inside its range
-the outputs are not held. They dip on a rising edge and rise on a falling
-one, by far more than these limits, for several microseconds, and no row
-judges them. VREF through the same edges is in section 4.3.
+The supply row holds with the supply settled: bench top_icomp reads IBIAS0
+over the last 2 us of each level of a staircase from 2.7 to 3.6 V, at least
+18 us after the level's 1 us edge. While VDD moves inside its range the
+outputs are not held. They dip on a rising edge and rise on a falling one,
+by far more than these limits, for several microseconds, and no row judges
+them; the ramp rows judge the power-up alone. VREF through the same edges
+is in section 4.3.
 
 The rows come from the benches model_iout (the code sweep and the model),
 trim (the trimmed current), top_icomp, top_iiso, top_pins and top_tran.

@@ -247,11 +247,12 @@ supply of its own, except where a row drives the pin.
 | IBIAS0 settled to 1 % after the 10 us supply ramp (us) | at most 50 | 25.3 | 28.3 | 26.3 | met |
 | IBIAS0's peak over its final value after the ramp (%) | at most 10 | 2.2 | 5.8 | 1.8 | met |
 
-These rows hold with the supply settled: bench top_icomp reads IBIAS0 over
-the last 2 us of each 20 us supply level. While VDD moves inside its range
-the outputs are not held. They dip on a rising edge and rise on a falling
-one, by far more than these limits, for several microseconds, and no row
-judges them.
+The supply row holds with the supply settled: bench top_icomp reads IBIAS0
+over the last 2 us of each level of a staircase from 2.7 to 3.6 V, at least
+18 us after the level's 1 us edge. While VDD moves inside its range the
+outputs are not held. They dip on a rising edge and rise on a falling one,
+by far more than these limits, for several microseconds, and no row judges
+them; the ramp rows judge the power-up alone.
 
 The current trim aims at 1.005195 uA (`ankor/itrim_target.json`, written
 by `make itrim-target`), 1.000 uA times the model's nominal tt curve at
